@@ -1,0 +1,37 @@
+SHELL := /bin/bash
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all tools wake test clean
+
+all: tools build/seq/touna_seq_cosim.so
+
+# TOOLS
+tools:
+	@test -n "$$PDK_ROOT" || { echo "make: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "make: no ihp-sg13g2 ngspice models under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
+	@command -v ngspice >/dev/null || { echo "make: ngspice is not on the PATH" >&2; exit 1; }
+	@command -v verilator >/dev/null || { echo "make: Verilator is not on the PATH" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "make: signoff is not on the PATH; the project needs it for its benches and sign-off" >&2; exit 1; }
+
+# SEQUENCER LIBRARY FOR D_COSIM
+# vlnggen names its output after the first .v argument, and ours are .sv, so it writes ".so" and we rename it.
+# It also exits 0 when Verilator fails; the mv then fails the rule.
+build/seq/touna_seq_cosim.so: rtl/touna_seq.sv rtl/touna_seq_cosim.sv | tools
+	rm -rf build/seq/vlnggen
+	mkdir -p build/seq/vlnggen
+	cd build/seq/vlnggen && ngspice -n vlnggen -- --top-module touna_seq_cosim $(abspath $^)
+	mv build/seq/vlnggen/.so $@
+
+# MAIN JOB
+wake: all
+	signoff sim signoff/touna.toml wake --corner tt --at iload=1e-4
+
+# TESTS
+test: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+TOUNA untrimmed output error over line and load
+.include $ROOT/cells/touna_levelshift.spice
+.include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_softstart.spice
+.include $ROOT/cells/touna_ota.spice
+.include $ROOT/cells/touna_comp.spice
+.include $ROOT/cells/touna_buffer.spice
+.include $ROOT/cells/touna_pass.spice
+.include $ROOT/cells/touna_core.spice
+
+* supplies and reference
+VIN vin 0 {vdd}
+VDVDD dvdd 0 {dvdd}
+VREFSRC vrefsrc 0 0.6
+RREF vrefsrc vref 10k
+
+* enables held high through the level shifters
+VEN en 0 {dvdd}
+XDUT vin 0 dvdd vref vout fb fb en en en bias_ok touna_core
+
+* load
+COUT vout cesr 1u
+RESR cesr 0 0.01
+ILOAD vout 0 1e-4
+
+.option method=gear reltol=1e-4
+.control
+* Where Newton fails at the operating point, ngspice falls back to a short transient, and 10 us
+* leaves the loop unsettled behind Rz and Cc; 2 ms settles it.
+optran 1 1 1 100n 2m 0
+op
+echo "vout_op_v = $&v(vout)"
+let iin_op_ua = -@vin[i]*1e6
+echo "iin_op_ua = $&iin_op_ua"
+
+* whole input range against the whole load range
+dc ILOAD 1e-4 1e-2 1.1e-3 VIN 2.7 3.6 0.15
+let error = (v(vout)/1.2 - 1)*100
+let err_max_pct = vecmax(error)
+let err_min_pct = vecmin(error)
+echo "err_max_pct = $&err_max_pct"
+echo "err_min_pct = $&err_min_pct"
+.endc
+.end

@@ -1,0 +1,37 @@
+TOUNA quiescent current
+.include $ROOT/cells/touna_levelshift.spice
+.include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_softstart.spice
+.include $ROOT/cells/touna_ota.spice
+.include $ROOT/cells/touna_comp.spice
+.include $ROOT/cells/touna_buffer.spice
+.include $ROOT/cells/touna_pass.spice
+.include $ROOT/cells/touna_core.spice
+
+* supplies and reference
+VIN vin 0 {vdd}
+VDVDD dvdd 0 {dvdd}
+VREFSRC vrefsrc 0 0.6
+RREF vrefsrc vref 10k
+
+* enables held high through the level shifters
+VEN en 0 {dvdd}
+XDUT vin 0 dvdd vref vout fb fb en en en bias_ok touna_core
+
+* load
+COUT vout cesr 1u
+RESR cesr 0 0.01
+ILOAD vout 0 {iload}
+
+* idle current from a transient that starts at the operating point
+.option method=gear reltol=1e-4
+.csparam load = {iload}
+.control
+tran 100n 40u
+meas tran iin_avg avg i(VIN) from=20u to=40u
+meas tran vout_v avg v(vout) from=20u to=40u
+let iq_ua = (-iin_avg - load)*1e6
+echo "iq_ua = $&iq_ua"
+echo "vout_v = $&vout_v"
+.endc
+.end

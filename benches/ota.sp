@@ -1,0 +1,192 @@
+touna_ota open loop: gain over the EAO window, Gm_eff, noise, supply current
+.option method=gear reltol=1e-4
+
+* bias from its own cell, enabled through a level shifter
+VB vinb 0 {vdd}
+VDVDD dvdd 0 {dvdd}
+XSHIFT dvdd vinb 0 dvdd enable enableb touna_levelshift
+XBIAS vinb 0 dvdd enable enableb pbias nbias bias_ok touna_bias
+
+* EAO targets
+VLO tlo 0 0.8
+VHI thi 0 {vdd-0.9}
+VTG tgt 0 {(vdd-0.1)/2}
+
+* amplifier under test
+VS vin 0 {vdd}
+VP inps 0 dc 0.6 ac 1
+RP inps inp 1k noisy=0
+X1 vin 0 inp inn eao pbias nbias touna_ota
+
+* DC servo: INN = 0.6 + (EAO - target) at DC, AC ground above 1 uHz
+VRF ref 0 0.6
+EFB fbk ref eao tgt 1
+LFB fbk inn 1e12
+CFB inn 0 1e3
+
+* EAO load: lead network to VIN, follower gate, wire
+RZ eao z 300k noisy=0
+CCZ z vin 150p
+CG eao 0 0.2p
+
+* twin with EAO held at the target, for the short-circuit transconductance
+VS2 vin2 0 {vdd}
+VP2 inp2s 0 dc 0.6 ac 1
+RP2 inp2s inp2 1k noisy=0
+EIN2 inn2 0 inn 0 1
+X2 vin2 0 inp2 inn2 eao2 pbias nbias touna_ota
+VE2 eao2 tgt 0
+
+.control
+set num_threads=1
+
+* supply current from a short transient (servo made fast for it)
+alter LFB = 1e3
+alter CFB = 1n
+tran 0.1u 20u 0 0.1u
+meas tran isup avg i(vs) from=10u to=20u
+let isupply_ua = -isup*1e6
+let ibias_ua = -i(VB)*1e6
+set isupply_ua = $&isupply_ua
+set ibias_ua = $&ibias_ua
+alter LFB = 1e12
+alter CFB = 1e3
+
+* operating point at mid window, derived figures
+op
+set vdd = $&v(vin)
+set vlo = $&v(tlo)
+set vhi = $&v(thi)
+let vos = (v(inn) - v(inp))*1e3
+set vos_sys_mv = $&vos
+let gmna = @n.x1.xna.nsg13_hv_pmos[gm]
+let gmpa = @n.x1.xpa.nsg13_hv_pmos[gm]
+let gmnb = @n.x1.xnb.nsg13_hv_pmos[gm]
+let gmpb = @n.x1.xpb.nsg13_hv_pmos[gm]
+let gm3al = @n.x1.xm3al.nsg13_hv_nmos[gm]
+let gm3bl = @n.x1.xm3bl.nsg13_hv_nmos[gm]
+let gm3cl = @n.x1.xm3cl.nsg13_hv_nmos[gm]
+let gm3ar = @n.x1.xm3ar.nsg13_hv_nmos[gm]
+let gm3br = @n.x1.xm3br.nsg13_hv_nmos[gm]
+let gm3cr = @n.x1.xm3cr.nsg13_hv_nmos[gm]
+let gm9 = @n.x1.xm9.nsg13_hv_pmos[gm]
+let gm10 = @n.x1.xm10.nsg13_hv_pmos[gm]
+let kl = gm3al/gm3bl
+let kr = gm3ar/gm3br
+let gmd = 0.5*(gmna + kr*gmpb + gmpa + kl*gmnb)
+let ra = 1/(@n.x1.xm3ar.nsg13_hv_nmos[gds] + @n.x1.xna.nsg13_hv_pmos[gds])
+let gn = @n.x1.xm6.nsg13_hv_nmos[gds]/((@n.x1.xm6.nsg13_hv_nmos[gm] + @n.x1.xm6.nsg13_hv_nmos[gmb])*ra)
+let gp = @n.x1.xm8.nsg13_hv_pmos[gds]*@n.x1.xm10.nsg13_hv_pmos[gds]/(@n.x1.xm8.nsg13_hv_pmos[gm] + @n.x1.xm8.nsg13_hv_pmos[gmb])
+let kf = @n.x1.xls.nsg13_hv_pmos[gm]/(@n.x1.xls.nsg13_hv_pmos[gm] + @n.x1.xls.nsg13_hv_pmos[gmb] + @n.x1.xls.nsg13_hv_pmos[gds])
+let k5 = @n.x1.xm5.nsg13_hv_nmos[gm]/(@n.x1.xm5.nsg13_hv_nmos[gm] + @n.x1.xm5.nsg13_hv_nmos[gmb] + @n.x1.xm5.nsg13_hv_nmos[gds])
+let kpf = kf*k5
+let tpf = kpf*gn/(gn + gp)
+let routd = 1/(gn*(1 - kpf) + gp)
+let gaind = 20*log10(gmd*routd)
+let tk = @n.x1.xna.nsg13_hv_pmos[tk]
+let sw = 4*1.380649e-23*tk*0.7*(gmna + gmpa + kr*kr*(gmpb + gm3br + gm3cr) + kl*kl*(gmnb + gm3bl + gm3cl) + gm3al + gm3ar + gm9 + gm10)
+let vnwd = sqrt(sw)/gmd*1e9
+* random offset from the kit's Pelgrom coefficients, 7 mV um (NMOS) and 4.5 mV um (PMOS)
+let sa = 4.5e-3/sqrt(20)
+let sb = 4.5e-3/sqrt(60)
+let s3a = 7e-3/sqrt(108)
+let s3b = 7e-3/sqrt(72)
+let s3c = 7e-3/sqrt(24)
+let s9 = 4.5e-3/sqrt(16)
+let vv = (gmna*sa)^2 + (gmpa*sa)^2 + (kr*gmpb*sb)^2 + (kl*gmnb*sb)^2 + (kr*gm3br*s3b)^2 + (kl*gm3bl*s3b)^2 + (kr*gm3cr*s3c)^2 + (kl*gm3cl*s3c)^2 + (gm3ar*s3a)^2 + (gm3al*s3a)^2 + (gm9*s9)^2 + (gm10*s9)^2
+let vos3 = 3*sqrt(vv)/gmd*1e3
+set vos_3sigma_derived_mv = $&vos3
+let gmd_us = gmd*1e6
+let routd_m = routd/1e6
+set gm_eff_derived_us = $&gmd_us
+set rout_derived_mohm = $&routd_m
+set gain_db_mid_derived = $&gaind
+set vn_white_derived_nv = $&vnwd
+set follower_gain_derived = $&kf
+set pf_loop_gain_derived = $&tpf
+set eao_mid = $&v(eao)
+set va_out = $&v(x1.ar)
+set va_diode = $&v(x1.al)
+set vtail = $&v(x1.tail)
+
+* open loop at mid window: Gm_eff, Rout, gain, noise
+ac dec 10 1u 100meg
+let gmv = mag(i(ve2))
+meas ac gm1 find gmv at=1e-3
+meas ac gmid find vdb(eao) at=1e-3
+let gph = 180/pi*cph(i(ve2))
+meas ac gph0 find gph at=1e-3
+meas ac gph6 find gph at=6e5
+let gm_lag_600k_deg = abs(gph6 - gph0)
+set gm_lag_600k_deg = $&gm_lag_600k_deg
+let kfollow = mag(v(x1.f))/mag(v(x1.ar))
+meas ac kfm find kfollow at=1e-3
+let gm_eff_us = gm1*1e6
+let rout_mohm = 10^(gmid/20)/gm1/1e6
+set gm_eff_us = $&gm_eff_us
+set rout_mohm = $&rout_mohm
+set gain_db_mid = $&gmid
+set follower_gain = $&kfm
+noise v(eao) vp dec 10 10 10meg
+setplot noise1
+* points at 10^(1 + n/10) Hz: n = 20 is 1 kHz, 40 is 100 kHz, 50 is 1 MHz
+let a = inoise_spectrum[20]*1e9
+let b = inoise_spectrum[40]*1e9
+let c = inoise_spectrum[50]*1e9
+set vn_1k_nv = $&a
+set vn_100k_nv = $&b
+set vn_white_nv = $&c
+noise v(eao) vp dec 10 10 100k
+setplot noise2
+let vint = inoise_total*1e6
+set vn_10_100k_uv = $&vint
+
+* gain at both ends of the EAO window
+alter VTG dc = $vlo
+op
+set eao_low = $&v(eao)
+ac dec 10 1u 1
+meas ac glo find vdb(eao) at=1e-3
+set gain_db_low = $&glo
+alter VTG dc = $vhi
+op
+set eao_high = $&v(eao)
+ac dec 10 1u 1
+meas ac ghi find vdb(eao) at=1e-3
+set gain_db_high = $&ghi
+
+echo "vdd = $vdd"
+echo "ibias_ua = $ibias_ua"
+echo "isupply_ua = $isupply_ua"
+echo "isupply_derived_ua = 37.5"
+echo "gm_eff_us = $gm_eff_us"
+echo "gm_eff_derived_us = $gm_eff_derived_us"
+echo "rout_mohm = $rout_mohm"
+echo "rout_derived_mohm = $rout_derived_mohm"
+echo "eao_mid = $eao_mid"
+echo "gain_db_mid = $gain_db_mid"
+echo "gain_db_mid_derived = $gain_db_mid_derived"
+echo "eao_low = $eao_low"
+echo "gain_db_low = $gain_db_low"
+echo "eao_high = $eao_high"
+echo "gain_db_high = $gain_db_high"
+echo "gm_lag_600k_deg = $gm_lag_600k_deg"
+echo "vn_white_nv = $vn_white_nv"
+echo "vn_white_derived_nv = $vn_white_derived_nv"
+echo "vn_100k_nv = $vn_100k_nv"
+echo "vn_1k_nv = $vn_1k_nv"
+echo "vos_sys_mv = $vos_sys_mv"
+echo "vos_3sigma_derived_mv = $vos_3sigma_derived_mv"
+echo "vn_10_100k_uv = $vn_10_100k_uv"
+echo "follower_gain = $follower_gain"
+echo "follower_gain_derived = $follower_gain_derived"
+echo "pf_loop_gain_derived = $pf_loop_gain_derived"
+echo "va_out = $va_out"
+echo "va_diode = $va_diode"
+echo "vtail = $vtail"
+.endc
+
+.include $ROOT/cells/touna_levelshift.spice
+.include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_ota.spice
+.end

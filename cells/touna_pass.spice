@@ -1,0 +1,18 @@
+.subckt touna_pass VIN PG VOUT FB GND
+* pass device
+* 10 mA at Vsg = 1.0 V needs 3.2 mm at ss, -40 C (3.1 mA per mm there)
+XMP VOUT PG VIN VIN sg13_hv_pmos w=3200u l=0.45u ng=320
+
+* divider, 40 uA at 1.2 V
+* 81.2 um x 1.4 um gives 15 kOhm and 114 um2, enough for 0.1% matching at 3 sigma
+XR1 VOUT FB GND rppd w=1.4u l=81.2u
+XR2 FB GND GND rppd w=1.4u l=81.2u
+
+* feed-forward capacitor across R1
+* 60 pF puts its zero at 177 kHz and its pole at 354 kHz, between the two crossovers
+XCFF VOUT FB cap_cmim w=200u l=200u
+
+* wire loads
+CWPG PG GND 150f
+CWFB FB GND 30f
+.ends touna_pass

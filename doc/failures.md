@@ -1,0 +1,68 @@
+# Design failures
+
+Each entry is a failure we met while building the first cut, with its cause and the fix now in the sources. All runs were schematic simulations at the typical corner unless the entry says otherwise.
+
+## Error amplifier latched high at wake-up
+- Seen: in the wake bench, EAO stayed at VIN for about 25 us after RAMP_EN, and the pass device then turned on at once; the input current peaked at 100 mA.
+- Cause: at RAMP_EN both inputs sit near 0 V. With the input pair's bulk at the tail, the pair's threshold fell with the tail voltage and the folded nodes saturated the wrong way, a second stable state that the ramp left only slowly.
+- Fix: the input pair's bulk goes to VIN. The same run then peaked at 20.2 mA and woke in 117.9 us.
+
+## Same-side positive feedback lowered the output resistance
+- Seen: the amplifier's block bench gave less DC gain with the paper's positive feedback than without it.
+- Cause: with a single-ended output, a cascode gate that follows its own folded node works against the output resistance.
+- Fix: the feedback goes through the mirror side, from the output folded node through a PMOS follower to the NMOS cascode of the diode side, as the amplifier note derives.
+
+## Mirror flicker noise above its budget
+- Seen: input noise at 1 kHz above 100 nV/rtHz in the first sizing.
+- Cause: short recycling and cascode mirror devices.
+- Fix: longer mirror devices; the block bench gives 83 nV/rtHz at 1 kHz.
+
+## Output noise read as zero
+- Seen: the noise bench integrated a few nanovolts.
+- Cause: .noise needs an AC source; the first deck had none.
+- Fix: VIN carries `ac 1`, which moves no node and gives the analysis its input.
+
+## Level shifter held its output high with DVDD absent
+- Seen: with DVDD at 0 V, the VIN-side latch settled with BIAS_EN high.
+- Cause: with both pull-downs off, the cross-coupled latch keeps whichever state it powers up in.
+- Fix: a gate capacitor to VIN lifts the inverted side as VIN rises, and a wide PMOS that is always off leaks it towards VIN at twice the pull-down's leakage, so the latch settles to off when DVDD is absent.
+
+## Level shifter did not flip at the low DVDD
+- Seen: at ss, -40 C, the shifter did not flip with DVDD below 1.0 V against VIN = 3.6 V.
+- Cause: the hv pull-downs, driven by only DVDD, were too weak against the cross-coupled PMOS.
+- Fix: wider pull-downs and longer latch PMOS.
+
+## Bias device sizes in metres
+- Seen: the bias cell's devices came out a million times too large, and the operating point failed.
+- Cause: a size written as an expression followed by a unit suffix, `w={2*k}u`, was read in metres.
+- Fix: the cell gives each size as a plain number with its suffix.
+
+## Soft-start ramp drifted over corners
+- Seen: the ramp time spread beyond 85 us to 130 us over the corners.
+- Cause: first, a copy of the bias current; then an lv mirror whose ratio moved with its drain voltages; then (VREF - Vgs)/R, whose Vgs moves with the corner.
+- Fix: a small amplifier holds VREF across a 580 kOhm rppd resistor, and hv mirror units copy that current into C_ss. The ramp takes 105 us at tt, 126 us at the slow corner and 88 us at the fast one in the soft-start bench.
+
+## dvdd unknown inside .control
+- Seen: the wake bench's thresholds at half of DVDD read as zero.
+- Cause: a netlist parameter is not a vector inside .control.
+- Fix: `.csparam logic = {dvdd}`.
+
+## A failed measure voided the run
+- Seen: signoff rejected a whole wake run.
+- Cause: a `meas ... when` that found no crossing on the 2% band was used by later lines.
+- Fix: the band is a vector, `outside`, and the last time outside it is `vecmax(time*outside)`, which always has a value.
+
+## vlnggen named its library ".so"
+- Seen: d_cosim could not open the sequencer's library.
+- Cause: vlnggen names its output after the first argument ending in .v; our sources end in .sv, so it wrote ".so", and it exits 0 even when Verilator fails.
+- Fix: the Makefile moves ".so" to build/seq/touna_seq_cosim.so, and that move fails the rule when Verilator failed.
+
+## False operating points at the slow corner
+- Seen: at ss, -40 C the error bench gave -6% at 3 sigma, and four of the six loop runs started from outputs of 0.61 V to 1.16 V.
+- Cause: Newton did not converge at those points, and ngspice fell back to its 10 us transient operating point. Rz and Cc settle in tens of microseconds, so the transient's end was taken as DC while Cc still held the wrong voltage (the Rz-Cc node sat 1.6 V away from EAO with no DC path between them).
+- Fix: the DC and small-signal benches run that fallback for 2 ms, and each prints its output at the operating point, which a project row holds to the 2% band. The error bench then gave -0.87% at 3 sigma at the slow corner.
+
+## Operating point stopped on analog and event-driven alternations
+- Seen: at ss, -40 C the whole-circuit decks stopped before the transient with "Too many analog/event-driven solution alternations" at the BIAS_OK bridge.
+- Cause: the power-down operating point is found there only by the transient fallback, and the bridges did not settle between passes.
+- Fix: the whole-circuit decks set `noopalter`, keep the first analog solution, and let the transient settle the logic while PD is still high.
