@@ -2,7 +2,7 @@
 
 TOUNA is a 1.2 V low-noise linear regulator hard macro on IHP SG13G2 for analog and clock rails. It runs from 2.7 V to 3.6 V over -40 C to 125 C, supplies 100 uA to 10 mA into an external 1 uF capacitor, and sets its output at twice a 0.6 V reference. Its error amplifier is a modified recycling folded cascode OTA of sg13_hv devices, and a small SystemVerilog sequencer, co-simulated in ngspice through d_cosim and Verilator, brings it up.
 
-This is the first cut: every block is transistors in a hand-written SPICE subcircuit, nothing is drawn yet, and only the whole-circuit wake-up at the typical corner is a met row. Everything else is measured and, where not met or not built, listed in signoff/pending.
+This is the first cut. Every block is transistors in a hand-written SPICE subcircuit, nothing is drawn yet, and every figure below is from the schematic. What is not met or not built yet is listed in signoff/pending.
 
 ## Block diagram
 
@@ -51,7 +51,28 @@ Conditions of use:
 
 ## Results at the typical corner
 
-RESULTS_TABLE
+The figures are from the CI run (`make test`, which runs `signoff run signoff/touna.toml`) at tt, 3.3 V, 27 C unless the row says otherwise, all from the schematic. The last column names the row that holds each figure; (project) marks the project's own rows.
+
+| figure | tt | limit | row |
+|---|---|---|---|
+| VOUT after wake-up, 100 uA | 1.1993 V | 1.176 V to 1.224 V | function_typical |
+| wake-up to within 2%, 10 mA, 2.7 V | 117.8 us | at most 200 us | wake |
+| READY after the output is within 2%, 100 uA | 144.5 us later | at least 0 | ready_after_regulation |
+| peak input current at wake-up, 10 mA, 2.7 V | 20.2 mA | at most 30 mA | inrush (stretch) |
+| soft-start ramp, 0 to 98% of VREF | 105.0 us | 85 us to 130 us | ramp_time (project) |
+| VOUT step at HANDOVER, 10 mA, 2.7 V | 1.2 mV | | |
+| output noise, 10 Hz to 100 kHz, 10 mA | 20.9 uVrms | at most 40 uVrms | noise |
+| output spot noise at 10 kHz, 10 mA | 63.0 nV/rtHz | at most 100 nV/rtHz | spot_noise (stretch) |
+| PSRR at 1 kHz, 10 mA, 2.7 V | 60.8 dB | at least 50 dB | psrr |
+| output error, mean and 3 sigma of 30 mismatch samples | -0.87% to +0.67% | within 2% | error_low, error_high |
+| phase margin, 100 uA to 10 mA, both ESR values | 84.3 deg at least | at least 45 deg | phase_margin |
+| crossover, 100 uA and 10 mA (ESR 10 mOhm) | 22.3 kHz and 825 kHz | | |
+| quiescent current, 100 uA load | 106.5 uA | at most 150 uA | quiescent |
+| bias start-up to 95% | 0.052 us | at most 10 us | bias_startup_time |
+| amplifier DC gain, EAO at 0.8 V and at VIN - 0.9 V | 101.4 dB and 97.6 dB | at least 80 dB | ota_gain_low, ota_gain_high (project) |
+| amplifier input noise, white and at 1 kHz | 12.9 and 83.1 nV/rtHz | at most 15 and 100 | ota_noise_white, ota_noise_1k (project) |
+
+The same run holds every built row at the slow and fast corners too, with one exception: the amplifier's gain at the top of its window is 78.9 dB at fast, against 80 dB. The worst corners are 139.5 us of wake-up (slow), 63.6 degrees of phase margin (fast, 100 uA), 23.7 uVrms of noise (fast) and 58.8 dB of PSRR (fast). The power-down current, stated at the fast corner only, is 0.30 uA against 2 uA. The run took 8.5 minutes on 8 cores.
 
 ## Commands
 

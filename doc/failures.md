@@ -1,11 +1,11 @@
 # Design failures
 
-Each entry is a failure we met while building the first cut, with its cause and the fix now in the sources. All runs were schematic simulations at the typical corner unless the entry says otherwise.
+Each entry is a failure we met while building the first cut, with its cause and the fix now in the sources. All runs were schematic simulations at the typical corner unless the entry says otherwise; figures named as the CI run's come from `make test`.
 
 ## Error amplifier latched high at wake-up
 - Seen: in the wake bench, EAO stayed at VIN for about 25 us after RAMP_EN, and the pass device then turned on at once; the input current peaked at 100 mA.
 - Cause: at RAMP_EN both inputs sit near 0 V. With the input pair's bulk at the tail, the pair's threshold fell with the tail voltage and the folded nodes saturated the wrong way, a second stable state that the ramp left only slowly.
-- Fix: the input pair's bulk goes to VIN. The same run then peaked at 20.2 mA and woke in 117.9 us.
+- Fix: the input pair's bulk goes to VIN. In the CI run the wake bench at tt, 2.7 V and 10 mA peaks at 20.2 mA and wakes in 117.8 us.
 
 ## Same-side positive feedback lowered the output resistance
 - Seen: the amplifier's block bench gave less DC gain with the paper's positive feedback than without it.
