@@ -127,19 +127,20 @@ set gm_eff_us = $&gm_eff_us
 set rout_mohm = $&rout_mohm
 set gain_db_mid = $&gmid
 set follower_gain = $&kfm
+* each .noise writes a spectrum plot and then a total plot, so the two runs give noise1 to noise4
 noise v(eao) vp dec 10 10 10meg
-setplot noise1
+noise v(eao) vp dec 10 10 100k
 * points at 10^(1 + n/10) Hz: n = 20 is 1 kHz, 40 is 100 kHz, 50 is 1 MHz
-let a = inoise_spectrum[20]*1e9
-let b = inoise_spectrum[40]*1e9
-let c = inoise_spectrum[50]*1e9
+let a = noise1.inoise_spectrum[20]*1e9
+let b = noise1.inoise_spectrum[40]*1e9
+let c = noise1.inoise_spectrum[50]*1e9
+let vint = noise4.inoise_total*1e6
+let vwide = noise2.inoise_total*1e6
 set vn_1k_nv = $&a
 set vn_100k_nv = $&b
 set vn_white_nv = $&c
-noise v(eao) vp dec 10 10 100k
-setplot noise2
-let vint = inoise_total*1e6
 set vn_10_100k_uv = $&vint
+set vn_10_10meg_uv = $&vwide
 
 * gain at both ends of the EAO window
 alter VTG dc = $vlo
@@ -178,6 +179,7 @@ echo "vn_1k_nv = $vn_1k_nv"
 echo "vos_sys_mv = $vos_sys_mv"
 echo "vos_3sigma_derived_mv = $vos_3sigma_derived_mv"
 echo "vn_10_100k_uv = $vn_10_100k_uv"
+echo "vn_10_10meg_uv = $vn_10_10meg_uv"
 echo "follower_gain = $follower_gain"
 echo "follower_gain_derived = $follower_gain_derived"
 echo "pf_loop_gain_derived = $pf_loop_gain_derived"

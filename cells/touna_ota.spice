@@ -19,8 +19,8 @@ XM3CR br nb GND GND sg13_hv_nmos w=2u l=12u ng=1 $ as XM3CL
 XM5 dl f al GND sg13_hv_nmos w=2u l=4u ng=1 $ high Vgs cancels the level shift, folded nodes within 0.2 V
 XM6 EAO vbn ar GND sg13_hv_nmos w=20u l=2u ng=2 $ low Vdsat for EAO down to 0.8 V
 * PMOS cascode mirror
-XM9 pl dl VIN VIN sg13_hv_pmos w=4u l=4u ng=1 $ 5 uA, low gm for noise, area for matching
-XM10 pr dl VIN VIN sg13_hv_pmos w=4u l=4u ng=1 $ as XM9
+XM9 pl dl VIN VIN sg13_hv_pmos w=12u l=4u ng=3 $ 5 uA; wide for a Vdsat of 0.35 V at fast, long for matching
+XM10 pr dl VIN VIN sg13_hv_pmos w=12u l=4u ng=3 $ as XM9
 XM7 dl vbp pl VIN sg13_hv_pmos w=20u l=2u ng=2 $ low Vdsat for EAO up to VIN - 0.45 V
 XM8 EAO vbp pr VIN sg13_hv_pmos w=20u l=2u ng=2 $ as XM7
 * level shift of the output folded node
@@ -31,7 +31,7 @@ XDC nb nb GND GND sg13_hv_nmos w=2u l=12u ng=1 $ reuses the shifter current for 
 XCNS vbn PBIAS VIN VIN sg13_hv_pmos w=2u l=2u ng=1 $ 1 unit
 XCN vbn vbn GND GND sg13_hv_nmos w=1u l=6u ng=1 $ sets the output folded node near 0.4 V
 XCPS vbp NBIAS GND GND sg13_hv_nmos w=1u l=2u ng=1 $ 1 unit
-XCP vbp vbp VIN VIN sg13_hv_pmos w=1u l=4u ng=1 $ leaves 0.3 V across XM9, XM10
+XCP vbp vbp VIN VIN sg13_hv_pmos w=1.5u l=4u ng=1 $ leaves 0.1 V to 0.2 V over Vdsat across XM9, XM10
 * wire
 CW1 dl GND 20f
 CW2 f GND 10f
