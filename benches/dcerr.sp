@@ -32,6 +32,7 @@ op
 echo "vout_op_v = $&v(vout)"
 let iin_op_ua = -@vin[i]*1e6
 echo "iin_op_ua = $&iin_op_ua"
+echo "eao_op_v = $&v(xdut.eao)"
 
 * whole input range against the whole load range
 dc ILOAD 1e-4 1e-2 1.1e-3 VIN 2.7 3.6 0.15
@@ -40,5 +41,11 @@ let err_max_pct = vecmax(error)
 let err_min_pct = vecmin(error)
 echo "err_max_pct = $&err_max_pct"
 echo "err_min_pct = $&err_min_pct"
+
+* EAO against the amplifier's window, 0.8 V to VIN - 0.9 V, over the same sweep
+let eao_low_margin_v = vecmin(v(xdut.eao) - 0.8)
+let eao_high_margin_v = vecmin(v(vin) - 0.9 - v(xdut.eao))
+echo "eao_low_margin_v = $&eao_low_margin_v"
+echo "eao_high_margin_v = $&eao_high_margin_v"
 .endc
 .end

@@ -33,8 +33,13 @@ ILOAD vout 0 {iload}
 * leaves the loop unsettled behind Rz and Cc; 2 ms settles it.
 optran 1 1 1 100n 2m 0
 op
-let ibias = i(VIN)
 echo "vout_op_v = $&v(vout)"
+
+* EAO against the amplifier's window, 0.8 V to VIN - 0.9 V
+let eao_low_margin_v = v(xdut.eao) - 0.8
+let eao_high_margin_v = v(vin) - 0.9 - v(xdut.eao)
+echo "eao_low_margin_v = $&eao_low_margin_v"
+echo "eao_high_margin_v = $&eao_high_margin_v"
 
 * voltage injection
 alter @vprobe[acmag] = 1

@@ -4,7 +4,7 @@
 XMP VOUT PG VIN VIN sg13_hv_pmos w=3200u l=0.45u ng=320
 
 * divider, 40 uA at 1.2 V
-* 81.2 um x 1.4 um gives 15 kOhm and 114 um2, enough for 0.1% matching at 3 sigma
+* 81.2 um x 1.4 um gives 15 kOhm and 114 um2; the kit's mismatch gives R1/R2 a sigma of about 0.23%, or 0.34% on VOUT at 3 sigma
 XR1 VOUT FB GND rppd w=1.4u l=81.2u
 XR2 FB GND GND rppd w=1.4u l=81.2u
 

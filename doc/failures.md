@@ -66,3 +66,16 @@ Each entry is a failure we met while building the first cut, with its cause and 
 - Seen: at ss, -40 C the whole-circuit decks stopped before the transient with "Too many analog/event-driven solution alternations" at the BIAS_OK bridge.
 - Cause: the power-down operating point is found there only by the transient fallback, and the bridges did not settle between passes.
 - Fix: the whole-circuit decks set `noopalter`, keep the first analog solution, and let the transient settle the logic while PD is still high.
+
+## Amplifier gain short at the top of its window, fast
+- Seen: in the amplifier bench at ff, 3.6 V, 125 C, the gain with EAO at VIN - 0.9 V was 78.9 dB against at least 80 dB (CI run of the first cut, schematic).
+- Cause: the PMOS mirror XM9/XM10 (w=4u l=4u) ran at a saturation voltage of 0.56 V with the fast bias, and the cascode bias put 0.69 V across it. That left XM8 0.21 V against its own 0.24 V, so XM8 was in triode and its output resistance was lost.
+- Attempt 1: XM9/XM10 widened to w=12u l=4u, ng=3, which brings their saturation voltage to 0.35 V. The gain at fast rose to 88.5 dB and the row was met, but XM8 still had 36 mV less than its saturation voltage across it, because the cascode bias had not moved.
+- Attempt 2: the cascode bias diode XCP widened from w=1u to w=1.5u, which moves about 0.15 V from XM10 to XM8. The gain at fast is 92.8 dB, with XM8 0.12 V and XM10 0.19 V above saturation; at slow XM10 keeps 0.09 V. This is the fix now in the cell.
+- Attempt 3, not kept: XCN widened from w=1u to w=1.5u to lower the output folded node and widen the bottom of the window at fast (XM6 had 56 mV to spare at EAO = 0.8 V). It cost XM3AR its own margin (0.08 V to 0.14 V), and the gain at the top of the window at fast fell back to 87.8 dB, so XCN stays at w=1u.
+- All figures are from `signoff sim signoff/touna.toml ota` at tt, slow and fast and from operating-point probes of the same deck run by hand, on the schematic. Noise moved by less than 2% (13.1 nV/rtHz white and 82.4 nV/rtHz at 1 kHz at tt).
+
+## Amplifier bench read its in-band noise from the wrong analysis
+- Seen: the amplifier note gave 48.5 uVrms of input noise from 10 Hz to 100 kHz at tt, about five times what the regulator's noise suggests.
+- Cause: each .noise writes a spectrum plot and then a total plot. The bench ran 10 Hz to 10 MHz and then 10 Hz to 100 kHz, and read the total of noise2, which belongs to the first run.
+- Fix: the bench names each vector with its plot (noise1 for the wide spectrum, noise2 and noise4 for the two totals). The in-band figure at tt is now 9.8 uVrms, and 50.9 uVrms is the 10 Hz to 10 MHz total.
