@@ -1,8 +1,10 @@
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all tools wake test clean
+.PHONY: all tools wake gds layout-plot test clean
 
 all: tools build/seq/touna_seq_cosim.so
 
@@ -13,6 +15,7 @@ tools:
 	@command -v ngspice >/dev/null || { echo "make: ngspice is not on the PATH" >&2; exit 1; }
 	@command -v verilator >/dev/null || { echo "make: Verilator is not on the PATH" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "make: signoff is not on the PATH; the project needs it for its benches and sign-off" >&2; exit 1; }
+	@command -v klayout >/dev/null || { echo "make: klayout is not on the PATH; it draws the amplifier's layout" >&2; exit 1; }
 
 # SEQUENCER LIBRARY FOR D_COSIM
 # vlnggen names its output after the first .v argument, and ours are .sv, so it writes ".so" and we rename it.
@@ -23,12 +26,22 @@ build/seq/touna_seq_cosim.so: rtl/touna_seq.sv rtl/touna_seq_cosim.sv | tools
 	cd build/seq/vlnggen && ngspice -n vlnggen -- --top-module touna_seq_cosim $(abspath $^)
 	mv build/seq/vlnggen/.so $@
 
+# AMPLIFIER LAYOUT
+# Always redrawn, so that a changed script or kit is never hidden by an old GDS; a failed run leaves no GDS.
+gds: | tools
+	rm -f build/gds/touna_ota.gds
+	klayout -zz -r layout/touna_ota.py
+	test -s build/gds/touna_ota.gds
+
+layout-plot: gds
+	klayout -zz -r layout/plot_layout.py
+
 # MAIN JOB
 wake: all
 	signoff sim signoff/touna.toml wake --corner tt --at iload=1e-4
 
 # TESTS
-test: all
+test: all gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

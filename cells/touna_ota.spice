@@ -32,7 +32,4 @@ XCNS vbn PBIAS VIN VIN sg13_hv_pmos w=2u l=2u ng=1 $ 1 unit
 XCN vbn vbn GND GND sg13_hv_nmos w=1u l=6u ng=1 $ sets the output folded node near 0.4 V
 XCPS vbp NBIAS GND GND sg13_hv_nmos w=1u l=2u ng=1 $ 1 unit
 XCP vbp vbp VIN VIN sg13_hv_pmos w=1.5u l=4u ng=1 $ leaves 0.1 V to 0.2 V over Vdsat across XM9, XM10
-* wire
-CW1 dl GND 20f
-CW2 f GND 10f
 .ends

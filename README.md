@@ -76,14 +76,16 @@ The same run holds every built row at the slow and fast corners too, with one ex
 
 ## Commands
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, make, a C++ compiler, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; this cut ends SIGNOFF OPEN.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, KLayout, make, a C++ compiler, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; this cut ends SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
 | `make wake` | builds the sequencer library and runs the whole-circuit wake-up at the typical corner, 100 uA, printing VOUT, the wake-up time and READY's margin |
-| `make test` | runs `signoff run` on each configuration in signoff/, then prints the open items |
+| `make gds` | draws the error amplifier's layout, build/gds/touna_ota.gds, from layout/touna_ota.py with KLayout and the kit's PCells |
+| `make layout-plot` | draws the layout again and writes its picture, doc/touna_ota_layout.png |
+| `make test` | draws the layout, runs `signoff run` on each configuration in signoff/, then prints the open items |
 
-`make` alone builds the sequencer library, and stops with a message when PDK_ROOT, ngspice, Verilator or signoff is missing.
+`make` alone builds the sequencer library, and stops with a message when PDK_ROOT, ngspice, Verilator, signoff or KLayout is missing.
 
 ## Files
 
@@ -92,5 +94,7 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, ma
 | cells/ | one subcircuit a file |
 | benches/ | plain ngspice decks, one a bench |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| layout/ | the error amplifier's layout script and the script that draws its picture |
+| tests/faults/ | planted faults that sign-off must catch |
 | signoff/ | the locked limits, the project's configuration and its rows, and the pending list |
-| doc/ | the amplifier's derivation, the design review table and the design failures |
+| doc/ | the amplifier's derivation and layout, the design review table and the design failures |

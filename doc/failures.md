@@ -66,3 +66,18 @@ Each entry is a failure we met while building the first cut, with its cause and 
 - Seen: at ss, -40 C the whole-circuit decks stopped before the transient with "Too many analog/event-driven solution alternations" at the BIAS_OK bridge.
 - Cause: the power-down operating point is found there only by the transient fallback, and the bridges did not settle between passes.
 - Fix: the whole-circuit decks set `noopalter`, keep the first analog solution, and let the transient settle the logic while PD is still high.
+
+## Drawn amplifier's bench stopped on its derived figures
+- Seen: on the extracted netlist of the drawn amplifier, every run of the ota bench stopped with "no such device or model name n.x1.xna.nsg13_hv_pmos".
+- Cause: signoff renumbers the devices of a drawn cell, and the bench read the operating point of named devices for its derived figures.
+- Fix: the derivation moved to benches/ota_derived.sp, which the regulator's configuration runs on the schematic. benches/ota.sp keeps the figures that it measures at the amplifier's nets, and runs on both netlists.
+
+## pSD gaps at the corners of the substrate-tie ring
+- Seen: signoff's drc found 10 pSD.b violations (pSD space at least 0.31 um) at the corners of the NMOS tie ring and where its inner strips meet it.
+- Cause: each ptap1 draws its pSD 0.03 um beyond its Activ, and strips that meet 0.3 um apart left gaps of 0.24 um.
+- Fix: the layout script draws one pSD box over each run of substrate ties.
+
+## pSD over the new n-well ties
+- Seen: signoff's drc found Cnt.g1 and Cnt.g2 violations at the n-well tie strips added between the groups of the top PMOS band.
+- Cause: one pSD box covered the whole top row, and so the new ntap strips inside it.
+- Fix: one pSD box for each group.

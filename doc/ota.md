@@ -115,7 +115,7 @@ The bench is benches/ota.sp. PBIAS and NBIAS come from touna_bias, enabled throu
 | shifter gain kf | 0.756 / 0.739 / 0.761 | 0.755 | 0.738 | 0.761 |
 | Gm_eff phase lag at 600 kHz (deg) | | 4.0 | 4.5 | 3.7 |
 
-The figures are from `signoff sim signoff/touna.toml ota` at each corner, on the schematic. The derived column is computed by the bench from the operating point, for tt / slow / fast. The bias current is the touna_bias cell's total, which moves with its corner, and the amplifier's currents move with it. The corners are tt at 3.3 V and 27 C; slow is ss at 2.7 V and -40 C; fast is ff at 3.6 V and 125 C.
+The figures are from `signoff sim signoff/touna.toml ota` at each corner, on the schematic. The derived column is computed from the operating point by benches/ota_derived.sp (`signoff sim signoff/touna.toml ota_derived`), for tt / slow / fast; it reads named devices, so it runs on the schematic only. The bias current is the touna_bias cell's total, which moves with its corner, and the amplifier's currents move with it. The corners are tt at 3.3 V and 27 C; slow is ss at 2.7 V and -40 C; fast is ff at 3.6 V and 125 C.
 
 - Gain stays above 93 dB over the window at tt and slow and at the bottom of the window at fast. At fast with EAO = 2.7 V it falls to 78.9 dB, against the 80 dB of the amplifier's row, because the fast bias gives M8 more current and less than 0.6 V across it.
 - The derived Rout is 15% to 25% above the measured one. The derivation leaves out the output conductance of the diode-side folded node, which makes the real feedback gain smaller than k.
@@ -128,3 +128,91 @@ The figures are from `signoff sim signoff/touna.toml ota` at each corner, on the
 - The pair's flicker noise falls faster than 1/f below 1 kHz, so the bench's input noise from 10 Hz to 100 kHz is 48.5 uVrms at tt and 50.9 uVrms at fast, with EAO held by the bench's servo. In the regulator the noise bench gives 20.9 uVrms at the output at tt (18.8 at slow, 23.7 at fast), so the servo's figure overstates the amplifier's share in the loop. We have not traced the difference yet.
 - The random offset is derived only; the error bench's mismatch run covers it in the regulator.
 - The power-down case (PBIAS = VIN, NBIAS = GND, EAO = VIN) is argued, not simulated in this bench. The power-down bench covers it in the regulator.
+
+## Layout
+
+The drawn cell is layout/touna_ota.py, a KLayout script that places the kit's sg13_hv PCells (SG13_dev: pmosHV, nmosHV, ptap1, ntap1 and via_stack) one at a time and draws its own straight wires. `make gds` writes build/gds/touna_ota.gds, and `make layout-plot` draws doc/touna_ota_layout.png from it. The schematic, cells/touna_ota.spice, is the LVS reference and no longer holds the estimated wire loads on dl and f.
+
+![touna_ota layout](touna_ota_layout.png)
+
+### Floorplan
+
+The cell is 98.2 um wide and 63.8 um high. From the bottom up:
+
+| band | well | groups, left to right |
+|---|---|---|
+| 1 | substrate (GND) | recycling mirrors XM3AL, XM3BL, XM3AR, XM3BR: 13 units of 6u/6u |
+| 2 | substrate (GND) | XCPS, XCN; DC path XM3CL, XDC, XM3CR; XM5, XM6 |
+| 3, left | own n-well | PBIAS units: XLSS, XTAIL (8 fingers), XCNS |
+| 3, right | own n-well | input pair: 16 units of 2 fingers, 10u/0.5u |
+| 4 | one n-well | XCP, XLS; cascodes XM7, XM8; mirror XM9, XM10 |
+
+- Each device's gate fingers are strapped in poly above the device and contacted to a Metal1 strip. Sources and drains drop through Via1 onto Metal2 tracks that run along the row, over the devices or just below them. Metal3 risers join the rows.
+- The folded nodes al, ar, bl and br rise on four Metal3 risers side by side, between the DC path and XM5, from the mirrors past XM5 and XM6 to the input pair.
+- A ptap ring surrounds both NMOS rows, with one strip between the rows and two between the groups of band 2. Each of the three n-wells has its own ntap ring to VIN, and band 4 has ntap strips between its groups.
+- The pair's well reaches VIN only through its own ring, on the track that also feeds its dummies.
+
+| port | layer | where |
+|---|---|---|
+| VIN | Metal1 | top tie ring |
+| GND | Metal1 | bottom tie ring |
+| INP, INN | Metal2 | right edge, band 3 |
+| EAO | Metal2 | right edge, band 4 |
+| PBIAS | Metal2 | left edge, band 3 |
+| NBIAS | Metal2 | left edge, band 2 |
+
+### Matching
+
+- Input pair: XPA (2 units), XPB (6), XNA (2) and XNB (6) in one row in the order B D A B D C B D D B C D B A D B, with A for XPA, B for XPB, C for XNA and D for XNB. Every device's centroid lies at the row's centre, and there is a dummy at each end.
+- Recycling mirrors: one row of single-finger units, dummy, AL AR BL BR AR, dummy, AL BR BL AL AR, dummy. M3a (3 units a side) and M3b (2 a side) have their centroids at the centre dummy, and the row is mirror symmetric, AL against AR.
+- DC path: XM3CL, XDC and XM3CR (2u/12u) in a group of their own, with a dummy at each end.
+- PMOS mirror: 9 10 10 D 9 9 10 with a dummy at each end (4u/4u units, three a side), both centroids at the centre dummy.
+- Cascodes: 7 8 8 7 with a dummy at each end (10u/2u units).
+- PBIAS units: XLSS, XTAIL and XCNS in one row, with a dummy at each end.
+- All units of a group have the same orientation. Dummies have gate, source and drain on their supply, and lvs drops them.
+- INP and INN run side by side on Metal2 between three VIN shields, both from the pair's left end to the right edge, and every gate stub in the pair reaches the INN track. The extraction gives each input the same capacitance, 37.8 fF.
+
+### Results
+
+All figures are from `signoff run signoff/touna_ota.toml -j 3`, which ended SIGNOFF PASS. It runs the ota bench on Magic's extraction with capacitance only.
+
+| check | result | time |
+|---|---|---|
+| drc | no violation in the kit's main and maximal KLayout decks, latch-up rules included | 8.5 s |
+| lvs | 24 devices and 7 ports match | 1.1 s |
+| pex | 391.9 fF of wiring capacitance, no resistance | 1.1 s |
+| spec | ota_noise_white: 13.07, 12.42 and 13.81 nV/rtHz at tt, slow and fast (at most 15) | 12.6 s |
+| faults | tests/faults/ota_well_on_tail.patch caught by lvs | 4.1 s |
+
+The area, touna_ota.area_um2, is 6271.6 um², the cell's extent including its wells. The drc check does not run the density rules (only for cells with density = true) or the antenna rules.
+
+The extracted capacitance on each net, to ground and to other nets, is given below. Each coupling capacitor counts on both of its nets.
+
+| net | fF | net | fF |
+|---|---|---|---|
+| VIN | 150.3 | dl | 30.4 |
+| GND | 117.9 | nb | 29.1 |
+| br | 73.2 | vbn | 27.5 |
+| bl | 72.8 | al | 27.0 |
+| tail | 41.6 | f | 26.7 |
+| INP | 37.8 | vbp | 22.2 |
+| INN | 37.8 | PBIAS | 14.7 |
+| ar | 35.1 | pl, pr | 13.7, 11.7 |
+| EAO | 13.1 | NBIAS | 1.3 |
+
+The schematic had estimated 20 fF on dl and 10 fF on f; the drawing gives 30.4 fF and 26.7 fF.
+
+The drawn cell and its schematic agree within 0.3% in gain, Gm_eff, Rout, noise and supply current at every corner. The schematic figures are from `signoff sim signoff/touna_ota.toml ota --corner C --schematic`, which no longer holds the wire loads. The wiring delays Gm_eff a little more:
+
+| figure | schematic, tt / slow / fast | drawn, tt / slow / fast |
+|---|---|---|
+| white noise, 1 MHz (nV/rtHz) | 13.09 / 12.44 / 13.85 | 13.07 / 12.42 / 13.81 |
+| gain at mid window (dB) | 106.78 / 106.39 / 107.16 | 106.78 / 106.39 / 107.15 |
+| Gm_eff phase lag at 600 kHz (deg) | 4.40 / 4.93 / 4.06 | 4.89 / 5.51 / 4.48 |
+
+The largest signal loads are the 73 fF on each of the mirror gate nodes bl and br, which run the length of the mirror row and rise to the pair. We have not checked which node adds the lag.
+
+### Open items for the layout
+
+- The regulator's configuration, signoff/touna.toml, still simulates the amplifier's schematic. Its noise and loop benches have not run on the drawn cell yet.
+- Wire resistance is not extracted (parasitics "c").
