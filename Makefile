@@ -30,7 +30,7 @@ build/seq/touna_seq_cosim.so: rtl/touna_seq.sv rtl/touna_seq_cosim.sv | tools
 # Always redrawn, so that a changed script or kit is never hidden by an old GDS; a failed run leaves no GDS.
 gds: | tools
 	rm -f build/gds/touna_ota.gds
-	klayout -zz -r layout/touna_ota.py
+	klayout -zz -r layout/touna_ota.py || { rm -f build/gds/touna_ota.gds; exit 1; }
 	test -s build/gds/touna_ota.gds
 
 layout-plot: gds
