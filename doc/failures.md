@@ -79,3 +79,18 @@ Each entry is a failure we met while building the first cut, with its cause and 
 - Seen: the amplifier note gave 48.5 uVrms of input noise from 10 Hz to 100 kHz at tt, about five times what the regulator's noise suggests.
 - Cause: each .noise writes a spectrum plot and then a total plot. The bench ran 10 Hz to 10 MHz and then 10 Hz to 100 kHz, and read the total of noise2, which belongs to the first run.
 - Fix: the bench names each vector with its plot (noise1 for the wide spectrum, noise2 and noise4 for the two totals). The in-band figure at tt is now 9.8 uVrms, and 50.9 uVrms is the 10 Hz to 10 MHz total.
+
+## Drawn amplifier's bench stopped on its derived figures
+- Seen: on the extracted netlist of the drawn amplifier, every run of the ota bench stopped with "no such device or model name n.x1.xna.nsg13_hv_pmos".
+- Cause: signoff renumbers the devices of a drawn cell, and the bench read the operating point of named devices for its derived figures.
+- Fix: the derivation moved to benches/ota_derived.sp, which the regulator's configuration runs on the schematic. benches/ota.sp keeps the figures that it measures at the amplifier's nets, and runs on both netlists.
+
+## pSD gaps at the corners of the substrate-tie ring
+- Seen: signoff's drc found 10 pSD.b violations (pSD space at least 0.31 um) at the corners of the NMOS tie ring and where its inner strips meet it.
+- Cause: each ptap1 draws its pSD 0.03 um beyond its Activ, and strips that meet 0.3 um apart left gaps of 0.24 um.
+- Fix: the layout script draws one pSD box over each run of substrate ties.
+
+## pSD over the new n-well ties
+- Seen: signoff's drc found Cnt.g1 and Cnt.g2 violations at the n-well tie strips added between the groups of the top PMOS band.
+- Cause: one pSD box covered the whole top row, and so the new ntap strips inside it.
+- Fix: one pSD box for each group.
