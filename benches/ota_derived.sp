@@ -65,7 +65,7 @@ let sb = 4.5e-3/sqrt(60)
 let s3a = 7e-3/sqrt(108)
 let s3b = 7e-3/sqrt(72)
 let s3c = 7e-3/sqrt(24)
-let s9 = 4.5e-3/sqrt(16)
+let s9 = 4.5e-3/sqrt(48)
 let vv = (gmna*sa)^2 + (gmpa*sa)^2 + (kr*gmpb*sb)^2 + (kl*gmnb*sb)^2 + (kr*gm3br*s3b)^2 + (kl*gm3bl*s3b)^2 + (kr*gm3cr*s3c)^2 + (kl*gm3cl*s3c)^2 + (gm3ar*s3a)^2 + (gm3al*s3a)^2 + (gm9*s9)^2 + (gm10*s9)^2
 let vos3 = 3*sqrt(vv)/gmd*1e3
 set vos_3sigma_derived_mv = $&vos3

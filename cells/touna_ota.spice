@@ -1,6 +1,6 @@
 .subckt touna_ota VIN GND INP INN EAO PBIAS NBIAS
 * tail
-XTAIL tail PBIAS VIN VIN sg13_hv_pmos w=16u l=2u ng=8 $ 8 units, 20 uA
+XTAIL tail PBIAS VIN VIN sg13_hv_pmos w=24u l=2u ng=12 $ 12 units, 30 uA: the b devices' current sets the white noise when hot
 * input pair, a:b = 1:3
 * bulk at VIN: the body effect lifts the tail to 1.3 V at 0 V common mode, where the soft-start begins;
 * with bulk at the tail the folded nodes reached the tail and the positive feedback held EAO at VIN
@@ -11,10 +11,10 @@ XNB bl INN tail VIN sg13_hv_pmos w=120u l=0.5u ng=12 $ as XPB
 * recycling mirrors, 3:2:1
 XM3AL al bl GND GND sg13_hv_nmos w=18u l=6u ng=3 $ 7.5 uA, K = 1.5 over XM3BL; long for flicker, Vdsat 0.2 V
 XM3BL bl bl GND GND sg13_hv_nmos w=12u l=6u ng=2 $ 5 uA diode, AC path
-XM3CL bl nb GND GND sg13_hv_nmos w=2u l=12u ng=1 $ 2.5 uA DC path; low gm keeps its noise small
+XM3CL bl nb GND GND sg13_hv_nmos w=5u l=12u ng=1 $ 6.25 uA DC path, 2.5 times XDC; low gm keeps its noise small
 XM3AR ar br GND GND sg13_hv_nmos w=18u l=6u ng=3 $ as XM3AL
 XM3BR br br GND GND sg13_hv_nmos w=12u l=6u ng=2 $ as XM3BL
-XM3CR br nb GND GND sg13_hv_nmos w=2u l=12u ng=1 $ as XM3CL
+XM3CR br nb GND GND sg13_hv_nmos w=5u l=12u ng=1 $ as XM3CL
 * NMOS cascodes
 XM5 dl f al GND sg13_hv_nmos w=2u l=4u ng=1 $ high Vgs cancels the level shift, folded nodes within 0.2 V
 XM6 EAO vbn ar GND sg13_hv_nmos w=20u l=2u ng=2 $ low Vdsat for EAO down to 0.8 V

@@ -177,7 +177,7 @@ def dummy(kind, w, l, ng, net):
 
 
 N, P = "nmosHV", "pmosHV"
-EDGE = 97.0
+EDGE = 108.0
 
 # NMOS: recycling mirrors (row one), DC path, cascodes and bias (row two)
 nring = Ring("ptap1", 0, 0, EDGE, 25.5)
@@ -207,8 +207,8 @@ nring.tie(gnd_mirrors)
 
 xcps = Mos(N, 1, 2, 1, "vbp", "NBIAS", "GND", x=1.5, y=13.4)
 xcn = Mos(N, 1, 6, 1, "vbn", "vbn", "GND", x=4.8, y=13.4)
-dc_path = row(14.0, 13.4, [dummy(N, 2, 12, 1, "GND"), (N, 2, 12, 1, "bl", "nb", "GND"), (N, 2, 12, 1, "nb", "nb", "GND"),
-                           (N, 2, 12, 1, "br", "nb", "GND"), dummy(N, 2, 12, 1, "GND")])
+dc_path = row(14.0, 13.4, [dummy(N, 5, 12, 1, "GND"), (N, 5, 12, 1, "bl", "nb", "GND"), (N, 2, 12, 1, "nb", "nb", "GND"),
+                           (N, 5, 12, 1, "br", "nb", "GND"), dummy(N, 5, 12, 1, "GND")])
 xm5 = Mos(N, 2, 4, 1, "dl", "f", "al", x=84.7, y=13.4)
 xm6 = Mos(N, 10, 2, 2, "EAO", "vbn", "ar", x=90.0, y=13.4, stub=91.3)
 
@@ -216,7 +216,7 @@ gnd_lower = track("GND", 13.9)
 vbp_lower, bl_lower, al_lower = track("vbp", 12.7), track("bl", 12.7), track("al", 12.7)
 br_lower, dl_lower = track("br", 12.1), track("dl", 12.1)
 nbias = track("NBIAS", 15.35, 0.0)
-nb_gates, f_gates, vbn_gates = track("nb", 16.35), track("f", 16.95), track("vbn", 17.55)
+nb_gates, f_gates, vbn_gates = track("nb", 19.5), track("f", 20.1), track("vbn", 21.3)
 ar_xm6, eao_xm6, vbn_xm6 = track("ar", 18.4), track("EAO", 20.4), track("vbn", 24.35)
 xcps.join(gnd_lower, vbp_lower)
 xcps.gate_to(nbias)
@@ -233,15 +233,15 @@ xm6.gate_to(vbn_xm6)
 nring.tie(gnd_lower, nring.left, 12.75)
 
 # PMOS, middle: PBIAS units (tail and two singles) and the input pair, each in its own well
-bias_ring = Ring("ntap1", 0, 27.02, 37.0, 34.8)
-pair_ring = Ring("ntap1", 40.5, 27.02, 91.8, 44.8)
+bias_ring = Ring("ntap1", 0, 27.02, 48.0, 34.8)
+pair_ring = Ring("ntap1", 51.5, 27.02, 102.8, 44.8)
 
 
 def unit(d, g="PBIAS", s="VIN", ng=1):
     return (P, 2, 2, ng, d, g, s)
 
 
-bias_units = row(2.5, 30.0, [dummy(P, 2, 2, 1, "VIN"), unit("f"), unit("tail", ng=8), unit("vbn"), dummy(P, 2, 2, 1, "VIN")])
+bias_units = row(2.5, 30.0, [dummy(P, 2, 2, 1, "VIN"), unit("f"), unit("tail", ng=12), unit("vbn"), dummy(P, 2, 2, 1, "VIN")])
 xlss, xtail, xcns = bias_units[1:4]
 f_bias, vbn_bias = track("f", 29.3), track("vbn", 29.3)
 tail = track("tail", 30.5)
@@ -255,7 +255,7 @@ bias_ring.tie(vin_bias)
 
 # Input pair, a:b = 1:3 on each side, interdigitated about the row's centre: a XPA, b XPB, c XNA, d XNB.
 PAIR = {"a": ("al", "INP"), "b": ("br", "INP"), "c": ("ar", "INN"), "d": ("bl", "INN")}
-pair = row(42.5, 30.0, [dummy(P, 10, 0.5, 2, "VIN")] + [(P, 10, 0.5, 2, *PAIR[one], "tail") for one in "bdabdcbddbcdbadb"]
+pair = row(53.5, 30.0, [dummy(P, 10, 0.5, 2, "VIN")] + [(P, 10, 0.5, 2, *PAIR[one], "tail") for one in "bdabdcbddbcdbadb"]
            + [dummy(P, 10, 0.5, 2, "VIN")])
 vin_pair = track("VIN", 31.7)
 al_pair, br_pair, ar_pair, bl_pair = (track(net, y) for net, y in (("al", 33.2), ("br", 34.7), ("ar", 36.2), ("bl", 37.7)))

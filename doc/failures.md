@@ -94,3 +94,10 @@ Each entry is a failure we met while building the first cut, with its cause and 
 - Seen: signoff's drc found Cnt.g1 and Cnt.g2 violations at the n-well tie strips added between the groups of the top PMOS band.
 - Cause: one pSD box covered the whole top row, and so the new ntap strips inside it.
 - Fix: one pSD box for each group.
+
+## Amplifier white noise above its budget when hot
+- Seen: the amplifier bench, run by hand outside CI at the crossings of the corners, gave 16.6 nV/rtHz of white input noise at ss, 2.7 V, 125 C with wcs passives, 15.95 at ff, 3.6 V, 125 C with wcs passives, and 15.0 at tt, 125 C, against at most 15. The 1 kHz density was 100.3 nV/rtHz at ss, 125 C.
+- Cause: the b devices carry 87% of the white noise (ngspice's device breakdown at 1 MHz, ss, 125 C). They run in weak inversion, where gm falls as 1/T, so the density rises faster than kT when hot.
+- Attempt 1, not kept: the tail alone raised from 8 to 10 units. The extra b current went into the diode M3b, which lowered the recycling gain K, and the white density at ss, 125 C fell only to 15.3 nV/rtHz.
+- Fix: the tail has 12 units (30 uA), and the DC path M3c grows from w=2u to w=5u, so it takes the added b current and M3b keeps its 5 uA and K its 1.5. On the extracted layout (`signoff run signoff/touna_ota.toml`) the white density is at most 13.7 nV/rtHz and the 1 kHz density at most 97.9 nV/rtHz, at both ends of the temperature range at every corner. The amplifier draws about 8 uA more at tt.
+- The amplifier's rows now run at -40 C and 125 C at every corner, which reaches the slow and hot crossing in CI.
