@@ -1,25 +1,25 @@
 .subckt touna_ota VIN GND INP INN EAO PBIAS NBIAS
 * tail
 XTAIL tail PBIAS VIN VIN sg13_hv_pmos w=24u l=2u ng=12 $ 12 units, 30 uA: the b devices' current sets the white noise when hot
-* input pair, a:b = 1:3
+* input pair, a:b = 1:4
 * bulk at VIN: the body effect lifts the tail to 1.3 V at 0 V common mode, where the soft-start begins;
 * with bulk at the tail the folded nodes reached the tail and the positive feedback held EAO at VIN
-XPA al INP tail VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ 2.5 uA; with XPB 80 um2 a side for flicker
-XPB br INP tail VIN sg13_hv_pmos w=120u l=0.5u ng=12 $ 7.5 uA at gm/Id near 21 for white noise
+XPA al INP tail VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ 3 uA; with XPB 100 um2 a side for flicker
+XPB br INP tail VIN sg13_hv_pmos w=160u l=0.5u ng=16 $ 12 uA in weak inversion for white noise
 XNA ar INN tail VIN sg13_hv_pmos w=40u l=0.5u ng=4 $ as XPA
-XNB bl INN tail VIN sg13_hv_pmos w=120u l=0.5u ng=12 $ as XPB
-* recycling mirrors, 3:2:1
-XM3AL al bl GND GND sg13_hv_nmos w=18u l=6u ng=3 $ 7.5 uA, K = 1.5 over XM3BL; long for flicker, Vdsat 0.2 V
-XM3BL bl bl GND GND sg13_hv_nmos w=12u l=6u ng=2 $ 5 uA diode, AC path
-XM3CL bl nb GND GND sg13_hv_nmos w=5u l=12u ng=1 $ 6.25 uA DC path, 2.5 times XDC; low gm keeps its noise small
-XM3AR ar br GND GND sg13_hv_nmos w=18u l=6u ng=3 $ as XM3AL
-XM3BR br br GND GND sg13_hv_nmos w=12u l=6u ng=2 $ as XM3BL
-XM3CR br nb GND GND sg13_hv_nmos w=5u l=12u ng=1 $ as XM3CL
+XNB bl INN tail VIN sg13_hv_pmos w=160u l=0.5u ng=16 $ as XPB
+* recycling mirrors, 4:3 and the DC path
+XM3AL al bl GND GND sg13_hv_nmos w=24u l=6u ng=4 $ 10 uA, K = 4/3 over XM3BL; long for flicker, Vdsat 0.2 V
+XM3BL bl bl GND GND sg13_hv_nmos w=18u l=6u ng=3 $ 7.5 uA diode, AC path
+XM3CL bl nb GND GND sg13_hv_nmos w=3.6u l=12u ng=1 $ 4.5 uA DC path, 1.8 times XDC; low gm keeps its noise small
+XM3AR ar br GND GND sg13_hv_nmos w=24u l=6u ng=4 $ as XM3AL
+XM3BR br br GND GND sg13_hv_nmos w=18u l=6u ng=3 $ as XM3BL
+XM3CR br nb GND GND sg13_hv_nmos w=3.6u l=12u ng=1 $ as XM3CL
 * NMOS cascodes
 XM5 dl f al GND sg13_hv_nmos w=2u l=4u ng=1 $ high Vgs cancels the level shift, folded nodes within 0.2 V
 XM6 EAO vbn ar GND sg13_hv_nmos w=20u l=2u ng=2 $ low Vdsat for EAO down to 0.8 V
 * PMOS cascode mirror
-XM9 pl dl VIN VIN sg13_hv_pmos w=12u l=4u ng=3 $ 5 uA; wide for a Vdsat of 0.35 V at fast, long for matching
+XM9 pl dl VIN VIN sg13_hv_pmos w=12u l=4u ng=3 $ 7 uA; wide for a Vdsat of 0.35 V at fast, long for matching
 XM10 pr dl VIN VIN sg13_hv_pmos w=12u l=4u ng=3 $ as XM9
 XM7 dl vbp pl VIN sg13_hv_pmos w=20u l=2u ng=2 $ low Vdsat for EAO up to VIN - 0.45 V
 XM8 EAO vbp pr VIN sg13_hv_pmos w=20u l=2u ng=2 $ as XM7

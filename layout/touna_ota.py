@@ -177,7 +177,7 @@ def dummy(kind, w, l, ng, net):
 
 
 N, P = "nmosHV", "pmosHV"
-EDGE = 108.0
+EDGE = 127.0
 
 # NMOS: recycling mirrors (row one), DC path, cascodes and bias (row two)
 nring = Ring("ptap1", 0, 0, EDGE, 25.5)
@@ -190,11 +190,11 @@ def mirror(d, g):
     return (N, 6, 6, 1, d, g, "GND")
 
 
-# Common centroid of M3a (3 units a side) and M3b (2 a side) about the centre dummy.
-mirrors = row(1.5, 1.6, [dummy(N, 6, 6, 1, "GND"), mirror("al", "bl"), mirror("ar", "br"), mirror("bl", "bl"),
-                         mirror("br", "br"), mirror("ar", "br"), dummy(N, 6, 6, 1, "GND"), mirror("al", "bl"),
-                         mirror("br", "br"), mirror("bl", "bl"), mirror("al", "bl"), mirror("ar", "br"),
-                         dummy(N, 6, 6, 1, "GND")])
+# Common centroid of M3a (4 units a side) and M3b (3 a side) about the centre dummy; the halves mirror L into R.
+MIRRORS = {"AL": ("al", "bl"), "AR": ("ar", "br"), "BL": ("bl", "bl"), "BR": ("br", "br")}
+mirrors = row(1.5, 1.6, [dummy(N, 6, 6, 1, "GND")]
+              + [mirror(*MIRRORS[one]) for one in "BL BR AR AL AL AR BR".split()] + [dummy(N, 6, 6, 1, "GND")]
+              + [mirror(*MIRRORS[one]) for one in "BL AL AR AR AL BL BR".split()] + [dummy(N, 6, 6, 1, "GND")])
 gnd_mirrors = track("GND", 2.2)
 al_mirrors, ar_mirrors, bl_mirrors, br_mirrors = (track(net, y) for net, y in
                                                   (("al", 3.4), ("ar", 4.6), ("bl", 5.8), ("br", 7.0)))
@@ -207,8 +207,8 @@ nring.tie(gnd_mirrors)
 
 xcps = Mos(N, 1, 2, 1, "vbp", "NBIAS", "GND", x=1.5, y=13.4)
 xcn = Mos(N, 1, 6, 1, "vbn", "vbn", "GND", x=4.8, y=13.4)
-dc_path = row(14.0, 13.4, [dummy(N, 5, 12, 1, "GND"), (N, 5, 12, 1, "bl", "nb", "GND"), (N, 2, 12, 1, "nb", "nb", "GND"),
-                           (N, 5, 12, 1, "br", "nb", "GND"), dummy(N, 5, 12, 1, "GND")])
+dc_path = row(14.0, 13.4, [dummy(N, 3.6, 12, 1, "GND"), (N, 3.6, 12, 1, "bl", "nb", "GND"), (N, 2, 12, 1, "nb", "nb", "GND"),
+                           (N, 3.6, 12, 1, "br", "nb", "GND"), dummy(N, 3.6, 12, 1, "GND")])
 xm5 = Mos(N, 2, 4, 1, "dl", "f", "al", x=84.7, y=13.4)
 xm6 = Mos(N, 10, 2, 2, "EAO", "vbn", "ar", x=90.0, y=13.4, stub=91.3)
 
@@ -234,7 +234,7 @@ nring.tie(gnd_lower, nring.left, 12.75)
 
 # PMOS, middle: PBIAS units (tail and two singles) and the input pair, each in its own well
 bias_ring = Ring("ntap1", 0, 27.02, 48.0, 34.8)
-pair_ring = Ring("ntap1", 51.5, 27.02, 102.8, 44.8)
+pair_ring = Ring("ntap1", 51.5, 27.02, 113.5, 44.8)
 
 
 def unit(d, g="PBIAS", s="VIN", ng=1):
@@ -253,9 +253,9 @@ for m in bias_units:
         m.gate_to(pbias)
 bias_ring.tie(vin_bias)
 
-# Input pair, a:b = 1:3 on each side, interdigitated about the row's centre: a XPA, b XPB, c XNA, d XNB.
+# Input pair, a:b = 1:4 on each side, in a row that is its own mirror image: a XPA, b XPB, c XNA, d XNB.
 PAIR = {"a": ("al", "INP"), "b": ("br", "INP"), "c": ("ar", "INN"), "d": ("bl", "INN")}
-pair = row(53.5, 30.0, [dummy(P, 10, 0.5, 2, "VIN")] + [(P, 10, 0.5, 2, *PAIR[one], "tail") for one in "bdabdcbddbcdbadb"]
+pair = row(53.5, 30.0, [dummy(P, 10, 0.5, 2, "VIN")] + [(P, 10, 0.5, 2, *PAIR[one], "tail") for one in "bdabdcbdbddbdbcdbadb"]
            + [dummy(P, 10, 0.5, 2, "VIN")])
 vin_pair = track("VIN", 31.7)
 al_pair, br_pair, ar_pair, bl_pair = (track(net, y) for net, y in (("al", 33.2), ("br", 34.7), ("ar", 36.2), ("bl", 37.7)))

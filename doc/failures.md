@@ -97,7 +97,9 @@ Each entry is a failure we met while building the first cut, with its cause and 
 
 ## Amplifier white noise above its budget when hot
 - Seen: the amplifier bench, run by hand outside CI at the crossings of the corners, gave 16.6 nV/rtHz of white input noise at ss, 2.7 V, 125 C with wcs passives, 15.95 at ff, 3.6 V, 125 C with wcs passives, and 15.0 at tt, 125 C, against at most 15. The 1 kHz density was 100.3 nV/rtHz at ss, 125 C.
-- Cause: the b devices carry 87% of the white noise (ngspice's device breakdown at 1 MHz, ss, 125 C). They run in weak inversion, where gm falls as 1/T, so the density rises faster than kT when hot.
+- Cause: the b devices carry 87% of the white noise and of the 1 kHz noise (ngspice's device breakdown at ss, 125 C). They run in weak inversion, where gm falls as 1/T, so the white density rises faster than kT when hot.
 - Attempt 1, not kept: the tail alone raised from 8 to 10 units. The extra b current went into the diode M3b, which lowered the recycling gain K, and the white density at ss, 125 C fell only to 15.3 nV/rtHz.
-- Fix: the tail has 12 units (30 uA), and the DC path M3c grows from w=2u to w=5u, so it takes the added b current and M3b keeps its 5 uA and K its 1.5. On the extracted layout (`signoff run signoff/touna_ota.toml`) the white density is at most 13.7 nV/rtHz and the 1 kHz density at most 97.9 nV/rtHz, at both ends of the temperature range at every corner. The amplifier draws about 8 uA more at tt.
-- The amplifier's rows now run at -40 C and 125 C at every corner, which reaches the slow and hot crossing in CI.
+- Attempt 2, not kept: a tail of 12 units (30 uA), with the DC path M3c widened to take the added b current so that M3b and K kept their values. The noise was met (13.7 nV/rtHz and 97.9 nV/rtHz at ss, 125 C, extracted), but each cascode branch is M3a's current less the a device's, and with M3c large the branch fell to 1.8 uA at slow against its 3.75 uA design value, too close to zero for a folded cascode.
+- Attempt 3, not kept: the 30 uA tail with the mirrors scaled to 4:3 units (M3a 10 uA, M3b 7.5 uA, M3c 3.75 uA). The branches came back to 3.7 uA at slow, and white noise was met at 14.3 nV/rtHz, but the 1 kHz density at ss, 125 C was 99.8 nV/rtHz, 0.2% inside its limit.
+- Fix: attempt 3 with the b devices widened from 120 um to 160 um, so the split is a:b = 1:4 and the pair has 100 um2 a side for flicker. On the extracted layout (`signoff run signoff/touna_ota.toml`) the white density is at most 13.8 nV/rtHz and the 1 kHz density at most 89.4 nV/rtHz, at -40 C, 27 C and 125 C at every corner, and the branch current is 4.2 uA at slow. The amplifier draws 51.5 uA at the tt bias unit, 14 uA more than before, and its drawn area grew from 6272 um2 to 8187 um2.
+- The amplifier's rows now run at -40 C, 27 C and 125 C at every corner, which reaches the slow and hot crossing in CI.
