@@ -1,0 +1,74 @@
+TOUNA soft-start amplifier loop gain by Tian's method at SENSE
+.include $ROOT/cells/touna_inbuf.spice
+.include $ROOT/cells/touna_levelshift.spice
+.include $ROOT/cells/touna_softstart.spice
+
+* supplies and reference through its 10 kOhm source
+VIN vin 0 {vdd}
+VDD dvdd 0 {dvdd}
+VREFS vrefsrc 0 0.6
+RREF vrefsrc vref 10k
+
+* RAMP_EN high and HANDOVER low, from DVDD-level pins
+VRAMP ramppin 0 {dvdd}
+RRAMP ramppin ramppad 10k
+XBR dvdd 0 ramppad rampbuf touna_inbuf
+XLR dvdd vin 0 rampbuf rampen rampenb touna_levelshift
+VHAND handpin 0 0
+RHAND handpin handpad 10k
+XBH dvdd 0 handpad handbuf touna_inbuf
+XLH dvdd vin 0 handbuf hand handb touna_levelshift
+XSS vin 0 vref ss rampen rampenb hand handb sense feedback touna_softstart_body
+
+* probe between the resistor node and the amplifier input
+VPROBE feedback sense dc 0 ac 0
+IPROBE 0 sense dc 0 ac 0
+
+* load: OTA input PMOS and wire
+VCM tail 0 1.6
+VDR drn 0 0.3
+XIN drn ss tail vin sg13_hv_pmos w=40u l=2u ng=8
+CW ss 0 50f
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+* The operating point comes from a transient with the enables already high, so the amplifier
+* leaves its zero-current state through the start-up branch as it does after RAMP_EN.
+optran 1 1 1 100n 300u 0
+op
+let offset = (v(sense) - v(vref))*1e3
+let ivin = -i(VIN)*1e6
+echo "sense_offset_mv = $&offset"
+echo "ivin_ua = $&ivin"
+
+* voltage injection
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 10 1g
+let tv = -v(sense)/v(feedback)
+
+* current injection
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1g
+let is = -i(vprobe)
+let ti = (1 - is)/is
+
+* Middlebrook's combination of the two
+* With the loop open, the tail's copy of the resistor current closes a second loop through the
+* pair's common mode that regenerates, so T starts near -180 degrees: one open-loop pole in the
+* right half-plane, which the closed loop's single encirclement cancels while T at 10 Hz stays above 0 dB.
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph at=fc
+meas ac dc_gain find tdb at=10
+let pm = 180 + phc
+let fck = fc/1e3
+echo "pm_deg = $&pm"
+echo "fc_khz = $&fck"
+echo "t_10hz_db = $&dc_gain"
+.endc
+.end

@@ -66,3 +66,28 @@ Each entry is a failure we met while building the first cut, with its cause and 
 - Seen: at ss, -40 C the whole-circuit decks stopped before the transient with "Too many analog/event-driven solution alternations" at the BIAS_OK bridge.
 - Cause: the power-down operating point is found there only by the transient fallback, and the bridges did not settle between passes.
 - Fix: the whole-circuit decks set `noopalter`, keep the first analog solution, and let the transient settle the logic while PD is still high.
+
+## Soft-start ramp left its window when slow and hot
+- Seen: at ss, 2.7 V, wcs and 125 C the soft-start bench gave 132.1 us against at most 130 us. Over the three corners at -40 C, 27 C and 125 C the ramp spread from 83.3 us to 132.1 us, a ratio of 1.59 against the window's 1.53 (`signoff sim signoff/touna.toml softstart --corner tt,slow,fast --at temp=-40,27,125 -j 3`).
+- Cause: R and C alone take 1.21/0.81 = 1.49 of that ratio, which leaves 2.4% for everything else. Decks run by hand outside signoff, with probes in copies of the cell, split the ramp into parts. Most of the temperature drift was in the last two percent. XMPO, sourced from VREF, works in weak inversion, so its current falls as 1 - exp(-Vds/Vt) while SS nears VREF, and at 98% only about 10 mV is left across it. That tail grew with kT/q, from 5.2 us at -40 C to 9.8 us at 125 C at tt, while the linear part of the ramp moved by less than 1%. The corners drifted apart for two further reasons. The amplifier's tail current came from a long PMOS on VIN and spread from 0.3 uA to 1.2 uA, which moved the pair's offset with the supply. The NMOS copy drifted by 2.5% at PREF's low drain voltage.
+- Fix: XMB is seven units of XMA, so SENSE sits n*Vt*ln(7) above VREF (56 mV at -40 C, 94 mV at 125 C). The ramp current then rises with temperature as fast as the tail slows it. The tail is a copy of the resistor current, with a start-up branch that XMK1 turns off. The mirrors are longer, and the VREF-side pair sits deeper in weak inversion on a 0.1 uA leg. rppd is 1275 um long, which centres the ramp. In the same signoff run the ramp takes 85.8 us to 128.9 us, a ratio of 1.503. That leaves about 0.85% at each end of the window, before mismatch.
+
+## VREF dipped at RAMP_EN
+- Seen: in the same run VREF fell by 30 mV (slow, 125 C) to 143 mV (fast, -40 C) for a few nanoseconds as RAMP_EN rose (vref_glitch_mv).
+- Cause: the 40 um tail device was also the enable switch, so RAMP_ENB's full-swing edge reached its gate. Its channel pulled TAIL to -2 V, and XMA's gate capacitance carried the step to VREF behind the 10 kOhm source. A later trial switch that held PREF at VREF while off did the same through its own overlap and gave 20 mV to 55 mV.
+- Fix: the tail's switches are small devices beside TAIL, the current source sits on the VIN side, and PREF is left free while off. The dip is now 0.2 mV to 0.6 mV in the same run.
+
+## Ramp time moved with unrelated netlist edits
+- Seen: in decks run by hand outside signoff, zero-volt probes or a 0.2% longer rppd moved the ramp at ss -40 C by up to 0.5 us, in either direction.
+- Cause: while off, TOP and NDIODE floated at voltages set by leakage. The start of each ramp, and so the ramp time, depended on where the operating point left them.
+- Fix: XMTOFF holds TOP at VIN and XMNOFF holds NDIODE at ground while RAMP_EN is low. The same 0.2% longer resistor now moves every corner by 0.15%.
+
+## HANDOVER resistance doubled when hot
+- Seen: in the signoff run above, 181 Ohm at ss -40 C and 2.7 V but 362 Ohm at 125 C.
+- Cause: the NMOS switch loses mobility when hot. With its source at 0.6 V, it has only about 2.1 V of gate drive at 2.7 V.
+- Fix: XMH is twice as wide (20 um, eight fingers), which gives 58 Ohm to 181 Ohm over the corners at -40 C and 125 C.
+
+## Wider HANDOVER switch kicked SS
+- Seen: after XMH was widened, `signoff sim signoff/touna.toml vinlate --corner tt` peaked at 25.6 mA of input current, against 20.2 mA in the CI run of the previous cell. The peak came at HANDOVER, not during the ramp. In hand-run soft-start decks, SS rose by 2.6 mV (tt) to 3.6 mV (fast) for about 0.3 us as the switch closed.
+- Cause: as XMH turns on, its channel charge comes from SS and VREF. Doubling the width doubled that charge, and the amplifier answered the step in SS with a burst of output current.
+- Fix: XMHD, a dummy of XMH with its source and drain on SS, is driven by HANDOVERB and gives the charge back as XMH takes it. In the hand-run decks the kick falls to about 1 mV, which is VREF's own recovery once the ramp's leg stops. The same vinlate command now peaks at 20.3 mA, and `signoff sim signoff/touna.toml wake --corner slow --at vdd=2.7 --at iload=0.01` peaks at 18.2 mA.
