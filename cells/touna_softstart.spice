@@ -13,7 +13,7 @@ XMT1 TAIL HANDOVER T2 VIN sg13_hv_pmos w=0.5u l=0.45u ng=1
 * start-up until the resistor current flows
 XMSU S1 KILL VIN VIN sg13_hv_pmos w=0.5u l=0.45u ng=1       ; small switch on the VIN side: T1's drop at RAMP_EN barely reaches KILL
 XMSL T1 GND S1 VIN sg13_hv_pmos w=0.3u l=20u ng=1           ; 0.6 uA to 2.4 uA of start-up current
-XMK1 KILL TOP VIN VIN sg13_hv_pmos w=2u l=8u ng=1           ; one unit of XMD lifts KILL once TOP falls
+XMK1 KILL TOP VIN VIN sg13_hv_pmos w=0.5u l=1u ng=1          ; lifts KILL once TOP falls; small, so that little of TOP's drop reaches KILL
 XMKR KILL RAMP_ENB GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * amplifier holds SENSE at VREF plus a PTAT offset; on while RAMP_EN is high and HANDOVER low

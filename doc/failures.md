@@ -91,3 +91,8 @@ Each entry is a failure we met while building the first cut, with its cause and 
 - Seen: after XMH was widened, `signoff sim signoff/touna.toml vinlate --corner tt` peaked at 25.6 mA of input current, against 20.2 mA in the CI run of the previous cell. The peak came at HANDOVER, not during the ramp. In hand-run soft-start decks, SS rose by 2.6 mV (tt) to 3.6 mV (fast) for about 0.3 us as the switch closed.
 - Cause: as XMH turns on, its channel charge comes from SS and VREF. Doubling the width doubled that charge, and the amplifier answered the step in SS with a burst of output current.
 - Fix: XMHD, a dummy of XMH with its source and drain on SS, is driven by HANDOVERB and gives the charge back as XMH takes it. In the hand-run decks the kick falls to about 1 mV, which is VREF's own recovery once the ramp's leg stops. The same vinlate command now peaks at 20.3 mA, and `signoff sim signoff/touna.toml wake --corner slow --at vdd=2.7 --at iload=0.01` peaks at 18.2 mA.
+
+## Start-up gate went below ground
+- Seen: in hand-run soft-start decks, KILL fell to -0.43 V at RAMP_EN with the first start-up branch. At 3.6 V that puts 4 V across the start-up PMOS's gate for about 0.1 us.
+- Cause: the start-up device was the 40 um long PMOS itself, with KILL on its gate. When RAMP_EN closed the tail switch, T1 dropped by about 1 V, and the device's channel capacitance carried the drop to KILL. Once that was moved, XMK1, a full mirror unit, still coupled TOP's fall into KILL, which went to -0.39 V.
+- Fix: a small switch on the VIN side (XMSU) now carries KILL, the long device (XMSL) has its gate on ground, and XMK1 is a small device. KILL now dips to -0.14 V (ss -40 C) to -0.18 V (fast -40 C), the remainder coming through XMKR's overlap as RAMP_ENB falls.
