@@ -6,7 +6,8 @@ TOUNA soft-start amplifier loop gain by Tian's method at SENSE
 * supplies and reference through its 10 kOhm source
 VIN vin 0 {vdd}
 VDD dvdd 0 {dvdd}
-VREFS vrefsrc 0 0.6
+* a 10 mV step at 50 us for the closed-loop transient; the small-signal runs see 0.6 V
+VREFS vrefsrc 0 pwl(0 0.6 50u 0.6 50.01u 0.61)
 RREF vrefsrc vref 10k
 
 * RAMP_EN high and HANDOVER low, from DVDD-level pins
@@ -70,5 +71,15 @@ let fck = fc/1e3
 echo "pm_deg = $&pm"
 echo "fc_khz = $&fck"
 echo "t_10hz_db = $&dc_gain"
+
+* closed-loop step of VREF
+tran 10n 100u
+meas tran sense_before avg v(sense) from=40u to=50u
+meas tran sense_after avg v(sense) from=90u to=100u
+meas tran sense_peak max v(sense) from=50u to=100u
+let step_overshoot_pct = (sense_peak - sense_after)/(sense_after - sense_before)*100
+let step_gain = (sense_after - sense_before)/10e-3
+echo "step_overshoot_pct = $&step_overshoot_pct"
+echo "step_gain = $&step_gain"
 .endc
 .end
