@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure we met while building the first cut, with its cause and the fix now in the sources. All runs were schematic simulations at the typical corner unless the entry says otherwise; figures named as the CI run's come from `make test`.
+Each entry is a failure we met while building the regulator, with its cause and the fix now in the sources. All runs were schematic simulations at the typical corner unless the entry says otherwise; figures named as the CI run's come from `make test`.
 
 ## Error amplifier latched high at wake-up
 - Seen: in the wake bench, EAO stayed at VIN for about 25 us after RAMP_EN, and the pass device then turned on at once; the input current peaked at 100 mA.
@@ -83,7 +83,7 @@ Each entry is a failure we met while building the first cut, with its cause and 
 ## Drawn amplifier's bench stopped on its derived figures
 - Seen: on the extracted netlist of the drawn amplifier, every run of the ota bench stopped with "no such device or model name n.x1.xna.nsg13_hv_pmos".
 - Cause: signoff renumbers the devices of a drawn cell, and the bench read the operating point of named devices for its derived figures.
-- Fix: the derivation moved to benches/ota_derived.sp, which the regulator's configuration runs on the schematic. benches/ota.sp keeps the figures that it measures at the amplifier's nets, and runs on both netlists.
+- Fix: the derivation moved to benches/ota_derived.sp, which no row uses and which runs on the schematic by hand (`signoff sim signoff/touna.toml ota_derived --schematic`). benches/ota.sp keeps the figures that it measures at the amplifier's nets, and runs on both netlists.
 
 ## pSD gaps at the corners of the substrate-tie ring
 - Seen: signoff's drc found 10 pSD.b violations (pSD space at least 0.31 um) at the corners of the NMOS tie ring and where its inner strips meet it.
