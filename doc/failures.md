@@ -133,3 +133,8 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Seen: in hand-run soft-start decks, KILL fell to -0.43 V at RAMP_EN with the first start-up branch. At 3.6 V that puts 4 V across the start-up PMOS's gate for about 0.1 us.
 - Cause: the start-up device was the 40 um long PMOS itself, with KILL on its gate. When RAMP_EN closed the tail switch, T1 dropped by about 1 V, and the device's channel capacitance carried the drop to KILL. Once that was moved, XMK1, a full mirror unit, still coupled TOP's fall into KILL, which went to -0.39 V.
 - Fix: a small switch on the VIN side (XMSU) now carries KILL, the long device (XMSL) has its gate on ground, and XMK1 is a small device. KILL now dips to -0.14 V (ss -40 C) to -0.18 V (fast -40 C), the remainder coming through XMKR's overlap as RAMP_ENB falls.
+
+## Regulator's DC solve failed at tt after the soft-start rework
+- Seen: in the CI run (`make test`) every DC and small-signal bench of the regulator at tt stopped with "Transient op failed, timestep too small", and the quiescent bench, which starts its transient from the failed solve, gave 303.8 uA against at most 150 uA. slow and fast converged.
+- Cause: after HANDOVER the soft-start amplifier is idle, and its tail node T1 was left between the off tail copy, the off HANDOVER switch and the start-up branch. With that node floating, gmin and source stepping both failed in the whole regulator, though the soft-start alone converged. Removing the start-up device, or holding T1, TAIL or S1, each let the solve converge in hand-run decks.
+- Fix: XMTHOLD holds T1 at VIN while HANDOVER is high, on the VIN side of the cell, away from VREF. The quiescent bench at tt then gives 119.7 uA, and the loop, PSRR and noise benches at tt converge (`signoff sim signoff/touna.toml iq psrr loop noise --corner tt`).
