@@ -64,7 +64,7 @@ let sa = 4.5e-3/sqrt(20)
 let sb = 4.5e-3/sqrt(80)
 let s3a = 7e-3/sqrt(144)
 let s3b = 7e-3/sqrt(108)
-let s3c = 7e-3/sqrt(43.2)
+let s3c = 7e-3/sqrt(60)
 let s9 = 4.5e-3/sqrt(48)
 let vv = (gmna*sa)^2 + (gmpa*sa)^2 + (kr*gmpb*sb)^2 + (kl*gmnb*sb)^2 + (kr*gm3br*s3b)^2 + (kl*gm3bl*s3b)^2 + (kr*gm3cr*s3c)^2 + (kl*gm3cl*s3c)^2 + (gm3ar*s3a)^2 + (gm3al*s3a)^2 + (gm9*s9)^2 + (gm10*s9)^2
 let vos3 = 3*sqrt(vv)/gmd*1e3
@@ -77,7 +77,7 @@ set gain_db_mid_derived = $&gaind
 set vn_white_derived_nv = $&vnwd
 set follower_gain_derived = $&kf
 set pf_loop_gain_derived = $&tpf
-echo "isupply_derived_ua = 51.5"
+echo "isupply_derived_ua = 46.8"
 echo "gm_eff_derived_us = $gm_eff_derived_us"
 echo "rout_derived_mohm = $rout_derived_mohm"
 echo "gain_db_mid_derived = $gain_db_mid_derived"

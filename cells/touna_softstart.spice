@@ -9,7 +9,7 @@ XBODY VIN GND VREF SS RAMP_EN RAMP_ENB HANDOVER HANDOVERB SENSE SENSE touna_soft
 XMTM T1 TOP VIN VIN sg13_hv_pmos w=4u l=8u ng=2             ; two units of XMD: about 0.5 uA at every supply
 XMTR T2 RAMP_ENB T1 VIN sg13_hv_pmos w=0.5u l=0.45u ng=1    ; small switches beside TAIL, so the enable edges barely reach VREF
 XMT1 TAIL HANDOVER T2 VIN sg13_hv_pmos w=0.5u l=0.45u ng=1
-XMTHOLD T1 HANDOVERB VIN VIN sg13_hv_pmos w=0.5u l=0.45u ng=1  ; T1 held at VIN after HANDOVER: left floating with the start-up, the regulator's DC solve failed at tt
+XMTHOLD S1 HANDOVERB VIN VIN sg13_hv_pmos w=0.5u l=0.45u ng=1  ; start-up node held at VIN after HANDOVER: left floating, it stopped the regulator's DC solve at tt
 
 * start-up until the resistor current flows
 XMSU S1 KILL VIN VIN sg13_hv_pmos w=0.5u l=0.45u ng=1       ; small switch on the VIN side: T1's drop at RAMP_EN barely reaches KILL

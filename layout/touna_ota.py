@@ -207,8 +207,8 @@ nring.tie(gnd_mirrors)
 
 xcps = Mos(N, 1, 2, 1, "vbp", "NBIAS", "GND", x=1.5, y=13.4)
 xcn = Mos(N, 1, 6, 1, "vbn", "vbn", "GND", x=4.8, y=13.4)
-dc_path = row(14.0, 13.4, [dummy(N, 3.6, 12, 1, "GND"), (N, 3.6, 12, 1, "bl", "nb", "GND"), (N, 2, 12, 1, "nb", "nb", "GND"),
-                           (N, 3.6, 12, 1, "br", "nb", "GND"), dummy(N, 3.6, 12, 1, "GND")])
+dc_path = row(14.0, 13.4, [dummy(N, 5, 12, 1, "GND"), (N, 5, 12, 1, "bl", "nb", "GND"), (N, 2, 12, 1, "nb", "nb", "GND"),
+                           (N, 5, 12, 1, "br", "nb", "GND"), dummy(N, 5, 12, 1, "GND")])
 xm5 = Mos(N, 2, 4, 1, "dl", "f", "al", x=84.7, y=13.4)
 xm6 = Mos(N, 10, 2, 2, "EAO", "vbn", "ar", x=90.0, y=13.4, stub=91.3)
 

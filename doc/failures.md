@@ -101,8 +101,13 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Attempt 1, not kept: the tail alone raised from 8 to 10 units. The extra b current went into the diode M3b, which lowered the recycling gain K, and the white density at ss, 125 C fell only to 15.3 nV/rtHz.
 - Attempt 2, not kept: a tail of 12 units (30 uA), with the DC path M3c widened to take the added b current so that M3b and K kept their values. The noise was met (13.7 nV/rtHz and 97.9 nV/rtHz at ss, 125 C, extracted), but each cascode branch is M3a's current less the a device's, and with M3c large the branch fell to 1.8 uA at slow against its 3.75 uA design value, too close to zero for a folded cascode.
 - Attempt 3, not kept: the 30 uA tail with the mirrors scaled to 4:3 units (M3a 10 uA, M3b 7.5 uA, M3c 3.75 uA). The branches came back to 3.7 uA at slow, and white noise was met at 14.3 nV/rtHz, but the 1 kHz density at ss, 125 C was 99.8 nV/rtHz, 0.2% inside its limit.
-- Fix: attempt 3 with the b devices widened from 120 um to 160 um, so the split is a:b = 1:4 and the pair has 100 um2 a side for flicker. On the extracted layout (`signoff run signoff/touna_ota.toml`) the white density is at most 13.8 nV/rtHz and the 1 kHz density at most 89.4 nV/rtHz, at -40 C, 27 C and 125 C at every corner, and the branch current is 4.2 uA at slow. The amplifier draws 51.5 uA at the tt bias unit, 14 uA more than before, and its drawn area grew from 6272 um2 to 8187 um2.
+- Fix: attempt 3 with the b devices widened from 120 um to 160 um, so the split is a:b = 1:4 and the pair has 100 um2 a side for flicker, and M3c at w=5u (next entry). On the extracted layout (`signoff run signoff/touna_ota.toml`) the white density is at most 13.5 nV/rtHz and the 1 kHz density at most 87.3 nV/rtHz, at -40 C, 27 C and 125 C at every corner, and the branch current is 2.5 uA at slow. The amplifier draws 46.8 uA at the tt bias unit, 9 uA more than before, and its drawn area grew from 6272 um2 to 8187 um2.
 - The amplifier's rows now run at -40 C, 27 C and 125 C at every corner, which reaches the slow and hot crossing in CI.
+
+## PSRR at fast fell to 51.8 dB with the 1:4 split
+- Seen: with the 1:4 pair, 4:3 mirrors and M3c at w=3.6u, the PSRR bench gave 51.8 dB at fast (ff, 2.7 V, 125 C, 10 mA) against at least 50 dB, where the previous amplifier gave 58.9 dB; tt and slow stayed at 61 dB (`signoff sim signoff/touna.toml psrr`, extracted amplifier).
+- Cause: the loop gain at 1 kHz was unchanged (67 dB at fast, from the loop bench run by hand with a 1 kHz measure), so the loss is ripple that the amplifier itself turns into a differential current. The PBIAS units on VIN (tail, shifter source, cascode bias source) carry the supply ripple through their output conductance, and the two sides of the folded cascode cancel it only in part. The residue moved with the split between M3b and M3c: with M3c at w=2.5u, 3.6u, 4.5u, 5u and 6u the PSRR at fast was 37.6, 51.8, 60.8, 62.7 and 63.5 dB on the schematic. Lengthening the PBIAS units instead moved it by a few dB either way, since their terms partly cancel.
+- Fix: M3c at w=5u (6.25 uA), on the flat part of that curve. The PSRR bench gives 62.1 dB to 62.7 dB at the three corners. The cascode branches carry 3.9 uA at tt and 2.5 uA at slow.
 
 ## Soft-start ramp left its window when slow and hot
 - Seen: at ss, 2.7 V, wcs and 125 C the soft-start bench gave 132.1 us against at most 130 us. Over the three corners at -40 C, 27 C and 125 C the ramp spread from 83.3 us to 132.1 us, a ratio of 1.59 against the window's 1.53 (`signoff sim signoff/touna.toml softstart --corner tt,slow,fast --at temp=-40,27,125 -j 3`).
@@ -137,4 +142,4 @@ Each entry is a failure we met while building the regulator, with its cause and 
 ## Regulator's DC solve failed at tt after the soft-start rework
 - Seen: in the CI run (`make test`) every DC and small-signal bench of the regulator at tt stopped with "Transient op failed, timestep too small", and the quiescent bench, which starts its transient from the failed solve, gave 303.8 uA against at most 150 uA. slow and fast converged.
 - Cause: after HANDOVER the soft-start amplifier is idle, and its tail node T1 was left between the off tail copy, the off HANDOVER switch and the start-up branch. With that node floating, gmin and source stepping both failed in the whole regulator, though the soft-start alone converged. Removing the start-up device, or holding T1, TAIL or S1, each let the solve converge in hand-run decks.
-- Fix: XMTHOLD holds T1 at VIN while HANDOVER is high, on the VIN side of the cell, away from VREF. The quiescent bench at tt then gives 119.7 uA, and the loop, PSRR and noise benches at tt converge (`signoff sim signoff/touna.toml iq psrr loop noise --corner tt`).
+- Fix: XMTHOLD holds the start-up node S1 at VIN while HANDOVER is high, on the VIN side of the cell, away from VREF. Holding T1 instead converged too, but the soft-start bench at tt and fast, -40 C, then stopped at the HANDOVER edge on 'timestep too small' at VREF (second CI run). The quiescent bench at tt then gives 119.7 uA, and the loop, PSRR and noise benches at tt converge (`signoff sim signoff/touna.toml iq psrr loop noise --corner tt`).
