@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it, and again later for the sequence. The table keeps each fault that held for the plan, with its fix and the run that now covers it. Results are from the schematic, in the CI run of ``signoff run signoff/touna.toml`` unless a line names another run. Nothing is extracted yet.
+The plan was reviewed before design by working concrete cases through it, and again for the sequence. The first cut was then reviewed as built, from its cells, benches and documents and from short runs at single corners and at crossings of the corners. The tables keep each fault that held, with its fix and the run that now covers it. Results are from the CI run of ``make test`` (``signoff run`` on signoff/touna.toml and signoff/touna_ota.toml) unless a line names another run. The regulator's benches simulate the amplifier's extracted layout and the other blocks' schematics.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -11,37 +14,37 @@ The plan was reviewed before design by working concrete cases through it, and ag
      - Severity
      - Fix
      - Covered by
-     - Result so far
+     - Result
    * - Cc of at most 40 pF cannot place the lead zero low enough; at 10 mA the crossover lands at 1.4 MHz to 10 MHz beside an unlisted EAO pole, and the margin falls to 33 to 42 degrees or below.
      - fatal
      - Rz sized from the 10 mA crossover (rhigh, 300 kOhm), Cc from the zero (cap_cmim, 150 pF), EAO pole listed.
      - phase_margin at 100 uA, 1 mA and 10 mA with both ESR values, every corner; psrr.
-     - Met at every corner. The least margin is 63.6 deg (fast, 100 uA); at 10 mA it is 72.8 deg or more.
+     - Met at every corner. The least margin is 56.7 deg (slow, 10 mA, 10 mOhm).
    * - With every pole at its floor, the phase budget at a 1 MHz crossover leaves 41 to 49 degrees.
      - serious
      - Crossover near 0.6 MHz at 10 mA, lags at crossover at most 35 degrees, ESR zero not counted.
      - phase_margin; the loop bench prints the crossover beside the margin.
-     - At 10 mA with 10 mOhm the crossover is 825 kHz at tt, 1.15 MHz at slow and 434 kHz at fast, with 86.8, 72.8 and 101.4 deg of margin.
+     - At 10 mA with 10 mOhm the crossover is 1.10 MHz at tt, 1.48 MHz at slow and 621 kHz at fast, with 75.3, 56.7 and 94.5 deg of margin. The amplifier's larger pair current raised Gm_eff to about 390 uS, which moved the crossover above 0.6 MHz; the margin still holds.
    * - The pass transconductance spans 20 times over the load, so a 10 kHz light-load crossover leaves 45 dB of loop gain at 1 kHz and 10 mA, and a useful Cff would be 3.5 nF.
      - serious
      - Crossover 15 kHz to 30 kHz at 100 uA, Cff of 60 pF between the two crossovers, divider at 40 uA.
      - phase_margin, psrr, noise, quiescent.
-     - PSRR 58.8 dB (fast) to 60.8 dB (tt); noise 18.8 to 23.7 uVrms; quiescent 106.5 uA. The 100 uA crossover is 22.3 kHz at tt, 33.9 kHz at slow and 12.4 kHz at fast, so the 15 kHz to 30 kHz window is missed at both ends while the margin holds.
+     - PSRR 62.1 dB to 62.7 dB; noise 16.9 to 21.3 uVrms; quiescent 114.9 uA. The 100 uA crossover is 29.4 kHz at tt, 45.4 kHz at slow and 15.6 kHz at fast, so the window is missed at slow while the margin holds (94.5 deg there).
    * - A soft-start current copied from the constant-gm bias spreads 2.5 to 3.8 times over the corners, more than the window between the wake-up and inrush rows.
      - serious
      - The ramp current follows VREF across rppd; ramp 85 us to 130 us; RAMP lasts 150 cycles.
-     - ramp_time (project row), wake, ready_after_regulation, inrush; the wake bench prints the ramp time and the VOUT step at HANDOVER.
-     - Ramp 105.0, 125.8 and 88.0 us at tt, slow and fast; wake-up 117.8, 139.5 and 99.5 us; READY at least 122 us after regulation; inrush at most 22.6 mA (fast).
+     - ramp_time (project row, -40 C and 125 C), wake, ready_after_regulation, inrush; the wake bench prints the ramp time and the VOUT step at HANDOVER.
+     - Ramp 86.0 us to 128.9 us over the corners at both temperatures; wake-up 118.2, 142.1 and 97.4 us; READY at least 119.7 us after regulation; inrush at most 23.0 mA (fast).
    * - A ramp mirror sourced from VREF with a leg of 2 uA to 5 uA holds SS 3% to 8% low through the 10 kOhm source, and HANDOVER steps VOUT by 40 mV to 100 mV.
      - serious
      - Current drawn from VREF at most 0.5 uA; C_ss 34 pF.
      - ramp_reference_current and handover_resistance (project rows); ready_after_regulation; the wake bench's VOUT step at HANDOVER.
-     - VREF current 0.23 to 0.29 uA; HANDOVER 176 to 211 Ohm; VOUT step at HANDOVER between -0.8 mV and 2.0 mV at every corner.
+     - VREF current 0.28 to 0.35 uA; HANDOVER 58 to 181 Ohm; VOUT step at HANDOVER 0.4 mV to 2.9 mV in every wake run.
    * - PMOS output cascodes biased from the folded nodes leave saturation with EAO above about 1.5 V, which the fast corner at 100 uA needs.
      - serious
      - Positive feedback moved to the NMOS cascode of the diode side through a PMOS level shift; the output stage stays saturated from 0.8 V to VIN - 0.9 V.
-     - ota_gain_low and ota_gain_high (project rows, amplifier bench); error_high and error_low at 3.6 V.
-     - Gain at EAO = 0.8 V is 93.2 dB or more. At VIN - 0.9 V it is 97.6 dB at tt and 106.7 dB at slow, but 78.9 dB at fast, which is pending. The output error stays within -0.87% and +0.78% at 3 sigma at every corner.
+     - ota_gain_low and ota_gain_high (project rows, amplifier bench, extracted); error_high and error_low at 3.6 V.
+     - Gain at both ends of the window is 91.4 dB or more at -40 C, 27 C and 125 C at every corner. The output error stays within -0.43% and +0.36% at 3 sigma.
    * - In power-down Cc holds EAO near 2.6 V while PG is pulled to VIN, so the follower conducts about 100 uA, and at exit the floating EAO turns the pass device on.
      - fatal
      - EAO and PG held at VIN and the follower's drain opened while RAMP_EN is low.
@@ -50,13 +53,13 @@ The plan was reviewed before design by working concrete cases through it, and ag
    * - The sequencer does not see VIN; with VIN 300 us late it reaches ON and VIN then meets a closed HANDOVER with no ramp.
      - serious
      - BIAS_OK from the bias, shifted to DVDD, gates the sequence and sends it back to BIAS when it falls; PD high while DVDD ramps is a condition of use.
-     - late_vin_ready and late_vin_inrush (project rows, at tt); sequence_checks (BIAS_OK lost in RAMP and ON); the reset test.
-     - With VIN late at tt, RAMP_EN stays at 0 V until VIN comes, the input peak is 20.2 mA and READY follows regulation by 143.9 us. sequence_checks finds no edge off its cycle. The reset test is not built yet.
+     - late_vin_ready, late_vin_inrush and late_vin_final_level (project rows, at tt); sequence_checks (BIAS_OK lost in RAMP and ON); the reset test.
+     - With VIN late at tt, the input peak is 20.3 mA and READY follows regulation by 143.6 us. sequence_checks finds no edge off its cycle. The reset test is not built yet.
    * - The bias needs 13 uA to 16 uA rather than 10 uA.
      - minor
      - 15 uA carried in the current budget.
      - quiescent.
-     - Quiescent current 106.5 uA at tt, with 10.4 uA in the bias cell.
+     - Quiescent current 114.9 uA at tt, with 10.4 uA in the bias cell.
    * - VIN rising at 1 V/ms with PD low: BIAS_OK comes at about 1.5 V, and READY follows at about 1.7 V, long before the 2.4 V that 10 mA needs at the slow corner.
      - serious
      - Condition of use: PD must be 1 whenever VIN is below 2.7 V, including after a loss of VIN.
@@ -65,10 +68,58 @@ The plan was reviewed before design by working concrete cases through it, and ag
    * - A short power-down at light load leaves VOUT near 1.185 V; on restart EAO must slew down from VIN through Cc, and READY one cycle after HANDOVER can precede regulation.
      - serious
      - READY rises 100 cycles after HANDOVER.
-     - ready_after_restart (project row, 100 uA, every corner).
-     - Met at every corner. READY comes 108.6 us (slow) to 145.5 us after the output is back within 2%. The output restarts from 1.185 V and leaves the band for a while, as the case says. A build with READY one cycle after HANDOVER, run by hand outside CI at slow, still met the row with 9.6 us to spare, so the miss did not show in this design, but that margin was thin.
+     - ready_after_restart and restart_final_level (project rows, 100 uA, every corner).
+     - Met at every corner. READY comes 111.7 us (slow) to 151.6 us after the output is back within 2%.
    * - The CI run is about 130 runs and 60 to 80 CPU-minutes, which fits 30 minutes only because the benches run side by side.
      - minor
-     - Benches kept short; planted faults to be aimed at short benches.
+     - Benches kept short; planted faults aimed at short benches.
      - CI's own time.
-     - 8.5 minutes on 8 cores, 49 CPU-minutes, for 136 runs.
+     - 20.2 minutes on 8 cores, 123 CPU-minutes, with the drawn amplifier, the temperature ends of the soft-start and amplifier rows and two planted faults.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 24 20 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - The amplifier bench read the total of its 10 Hz to 10 MHz noise run as the 10 Hz to 100 kHz figure, and the note explained the gap to the regulator's noise with a wrong cause.
+     - serious
+     - The bench names each vector with the plot of the analysis that made it; the note is corrected.
+     - The amplifier bench at three corners (figures printed, not a row); noise.
+     - 8.5, 7.7 and 9.6 uVrms from 10 Hz to 100 kHz at tt, slow and fast, extracted. Twice the tt figure with the reference source's 8.1 uVrms gives 18.8 uVrms, the regulator's noise at tt.
+   * - At ss, 125 C, 2.7 V, wcs the ramp took about 132 us against 85 us to 130 us, with HANDOVER near 360 Ohm and a 30 mV VREF dip at RAMP_EN.
+     - serious
+     - The ramp's temperature drift, in the weak-inversion tail of the last 2% of the ramp, is cancelled by a PTAT offset of the soft-start amplifier; its tail follows the resistor current; the ramp is re-centred (660 kOhm); the HANDOVER switch is twice as wide with a charge-cancelling dummy; the enable switches sit beside the tail. Details in Design failures.
+     - ramp_time, ramp_reference_current and handover_resistance at -40 C and 125 C at every corner.
+     - Ramp 86.0 us to 128.9 us, HANDOVER at most 181 Ohm, VREF current at most 0.35 uA. The crossings (slow hot, fast cold, sf, fs and passives against transistors), run by hand outside CI, give 86.1 us to 128.4 us. About 1% is left at each end of the window, before mismatch, which no row samples.
+   * - The wake, restart and late-VIN runs draw their 2% band around their own final value, so a run that settled at 1.10 V would pass with a short wake-up.
+     - serious
+     - Rows hold each run's final VOUT within 1.176 V to 1.224 V where its other rows run.
+     - wake_final_level, restart_final_level, late_vin_final_level (project rows).
+     - 1.198 V to 1.201 V.
+   * - The soft-start amplifier is a feedback loop whose stability was not shown.
+     - serious
+     - A loop-gain bench (softstart_loop) opens the loop between the resistor node and the amplifier input, and a closed-loop step of VREF checks it in time.
+     - softstart_pm, softstart_loop_gain, softstart_step_overshoot and softstart_loop_operating_point at -40 C and 125 C, every corner.
+     - Margin 75.6 to 79.6 deg, loop gain at 10 Hz at least 46 dB, step overshoot at most 0.01%. The opened loop has one right-half-plane pole from the tail's copy of the resistor current, so the margin is read together with the loop gain and the step.
+   * - The divider's comment claimed 0.1% matching at 3 sigma; the kit's mismatch gives a ratio sigma of about 0.23%.
+     - minor
+     - Comment and accuracy budget corrected; the error rows stay the judge.
+     - error_high, error_low (30 samples).
+     - A 20-seed run of the two resistors by hand outside CI gives 0.114% sigma on the tap, 0.34% on VOUT at 3 sigma. The error rows give -0.43% to +0.36%.
+   * - EAO had about 65 mV to spare at each end of the amplifier's window (0.866 V at slow, 10 mA, 2.7 V; near 2.64 V at fast, 100 uA, 3.6 V).
+     - serious
+     - The error and loop benches print EAO's distance to 0.8 V and to VIN - 0.9 V, and rows hold both at or above zero; the amplifier's gain rows hold its gain at those ends, extracted.
+     - dcerr_eao_low_margin and dcerr_eao_high_margin (every mismatch sample, over the line and load sweep), loop_eao_low_margin and loop_eao_high_margin; the planted fault buffer_bulk_on_supply.
+     - Least margins 56 mV (slow) and 54 mV (fast) over mismatch. The fault, the follower's bulk on VIN, drives EAO 0.30 V below the floor and is caught. At the passive-against-transistor crossings, run by hand outside CI before the amplifier was resized, the margins fall to 39 mV and 23 mV; the window is not widened yet.
+   * - The amplifier's white noise rose above 15 nV/rtHz when hot (16.6 at ss, 125 C), found at the crossings.
+     - serious
+     - The pair is split 1:4 with a 30 uA tail and 4:3 recycling mirrors; the amplifier's rows run at -40 C, 27 C and 125 C.
+     - ota_noise_white, ota_noise_1k, ota_gain_low, ota_gain_high (touna_ota, extracted).
+     - White noise at most 13.5 nV/rtHz and 1 kHz noise at most 87.3 nV/rtHz over the nine points. The new split first lowered the PSRR at fast to 51.8 dB; the DC path M3c was widened, and PSRR is 62.1 dB or more.

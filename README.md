@@ -2,7 +2,7 @@
 
 TOUNA is a 1.2 V low-noise linear regulator hard macro on IHP SG13G2 for analog and clock rails. It runs from 2.7 V to 3.6 V over -40 C to 125 C, supplies 100 uA to 10 mA into an external 1 uF capacitor, and sets its output at twice a 0.6 V reference. Its error amplifier is a modified recycling folded cascode OTA of sg13_hv devices, and a small SystemVerilog sequencer, co-simulated in ngspice through d_cosim and Verilator, brings it up.
 
-This is the first cut. Every block is transistors in a hand-written SPICE subcircuit, nothing is drawn yet, and every figure below is from the schematic. What is not met or not built yet is listed in signoff/pending.
+Every block is transistors in a hand-written SPICE subcircuit. The error amplifier is also drawn, by a KLayout script from the kit's PCells, and every regulator bench simulates its extracted layout; the other blocks are simulated from their schematics. What is not met or not built yet is listed in signoff/pending.
 
 ## Block diagram
 
@@ -21,11 +21,11 @@ This is the first cut. Every block is transistors in a hand-written SPICE subcir
 | cell | what it is |
 |---|---|
 | touna_bias | constant-gm bias with rppd degeneration, start-up branch, power-down of every branch, BIAS_OK on DVDD |
-| touna_ota | modified recycling folded cascode OTA, 37.5 uA, Gm_eff about 290 uS, derived in the note "touna_ota: error amplifier" |
+| touna_ota | modified recycling folded cascode OTA, 46.8 uA, Gm_eff about 390 uS, derived and drawn in the note "touna_ota: error amplifier" |
 | touna_comp | Rz (rhigh, 300 kOhm) in series with Cc (cap_cmim, 150 pF) from EAO to VIN |
 | touna_buffer | PMOS source follower from EAO to PG, 20 uA; EAO and PG held at VIN and the drain open while RAMP_EN is low |
 | touna_pass | pass PMOS (3.2 mm), rppd divider of 2 x 15 kOhm, Cff of 60 pF |
-| touna_softstart | VREF held across 580 kOhm of rppd, copied into C_ss (34 pF) from VREF; HANDOVER switch |
+| touna_softstart | VREF plus a PTAT offset held across 660 kOhm of rppd, copied into C_ss (34 pF) from VREF; HANDOVER switch |
 | touna_levelshift | DVDD to VIN shifter, no static current, off when DVDD is absent |
 | touna_inbuf | two-inverter input stage on DVDD |
 | touna_core, touna | the wiring of the blocks; touna adds the input stages and the sequencer |
@@ -49,34 +49,57 @@ Conditions of use:
 - PD must be 1 while DVDD ramps, because the sequencer has no power-on reset of its own.
 - PD must be 1 whenever VIN is below 2.7 V, including after a loss of VIN. BIAS_OK only says that the bias current flows, which happens well below the input range, so with PD low a slowly rising VIN can bring READY up before the output regulates.
 
-## Results at the typical corner
+## Results
 
-The figures are from the CI run (`make test`, which runs `signoff run signoff/touna.toml`) at tt, 3.3 V, 27 C unless the row says otherwise, all from the schematic. The last column names the row that holds each figure; (project) marks the project's own rows.
+The figures are from the CI run (`make test`, which runs `signoff run` on signoff/touna.toml and signoff/touna_ota.toml) in a fresh clone. The regulator's benches simulate the amplifier's extracted layout (capacitance only) and the schematics of the other blocks. The amplifier's own rows are on its extracted layout alone. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives), at the supply of the corner unless the row gives one. (project) marks the project's own rows.
 
-| figure | tt | limit | row |
+| figure | tt | slow | fast | limit | row |
+|---|---|---|---|---|---|
+| VOUT after wake-up, 100 uA | 1.199 V | 1.199 V | 1.200 V | 1.176 V to 1.224 V | function, function_typical |
+| wake-up to within 2%, 10 mA, 2.7 V | 118.2 us | 142.1 us | 97.4 us | at most 200 us | wake |
+| VOUT at the end of that run | 1.200 V | 1.199 V | 1.200 V | 1.176 V to 1.224 V | wake_final_level (project) |
+| READY after the output is within 2%, 100 uA | 143.7 us | 119.7 us | 164.6 us | at least 0 | ready_after_regulation |
+| peak input current at wake-up, 10 mA, 2.7 V | 20.3 mA | 18.2 mA | 23.0 mA | at most 30 mA | inrush (stretch) |
+| soft-start ramp, 0 to 98% of VREF, -40 C and 125 C | 106.3, 106.2 us | 128.9, 128.4 us | 86.1, 86.0 us | 85 us to 130 us | ramp_time (project) |
+| HANDOVER resistance, -40 C and 125 C | 67, 125 Ohm | 90, 181 Ohm | 58, 106 Ohm | at most 1 kOhm | handover_resistance (project) |
+| soft-start loop phase margin, worst of -40 C and 125 C | 76.9 deg | 78.0 deg | 75.6 deg | at least 45 deg | softstart_pm (project) |
+| VOUT step at HANDOVER, 10 mA, 2.7 V | 2.2 mV | 2.9 mV | 2.3 mV | | |
+| output noise, 10 Hz to 100 kHz, 10 mA | 18.8 uVrms | 16.9 uVrms | 21.3 uVrms | at most 40 uVrms | noise |
+| output spot noise at 10 kHz, 10 mA | 56.7 nV/rtHz | 51.3 nV/rtHz | 64.2 nV/rtHz | at most 100 nV/rtHz | spot_noise (stretch) |
+| PSRR at 1 kHz, 10 mA, 2.7 V | 62.6 dB | 62.1 dB | 62.7 dB | at least 50 dB | psrr |
+| output error, 3 sigma of 30 mismatch samples, over line and load | -0.40% to +0.30% | -0.43% to +0.28% | -0.35% to +0.36% | within 2% | error_low, error_high |
+| phase margin, least over 100 uA to 10 mA and both ESR values | 75.3 deg | 56.7 deg | 69.0 deg | at least 45 deg | phase_margin |
+| crossover at 100 uA and at 10 mA, ESR 10 mOhm | 29.4 kHz, 1.10 MHz | 45.4 kHz, 1.48 MHz | 15.6 kHz, 621 kHz | | |
+| EAO above 0.8 V, least over line, load and mismatch | | 56 mV | | at least 0 | dcerr_eao_low_margin (project) |
+| EAO below VIN - 0.9 V, least over line, load and mismatch | | | 54 mV | at least 0 | dcerr_eao_high_margin (project) |
+| quiescent current, 100 uA load | 114.9 uA | | | at most 150 uA | quiescent |
+| power-down input current | | | 0.30 uA | at most 2 uA | power_down |
+| bias start-up to 95% | 0.052 us | 0.061 us | 0.066 us | at most 10 us | bias_startup_time |
+| amplifier gain, EAO at 0.8 V, worst of -40 C, 27 C and 125 C | 98.4 dB | 102.3 dB | 94.7 dB | at least 80 dB | ota_gain_low (project) |
+| amplifier gain, EAO at VIN - 0.9 V, same | 100.3 dB | 110.1 dB | 91.4 dB | at least 80 dB | ota_gain_high (project) |
+| amplifier white input noise, same | 12.3 nV/rtHz | 13.5 nV/rtHz | 11.3 nV/rtHz | at most 15 nV/rtHz | ota_noise_white (project) |
+| amplifier input noise at 1 kHz, same | 84.6 nV/rtHz | 87.3 nV/rtHz | 82.0 nV/rtHz | at most 100 nV/rtHz | ota_noise_1k (project) |
+| amplifier area, drawn | 8187 um² | | | | |
+
+The EAO window rows give the corner where each margin is least; at the other corners it is larger. Every other built row of both configurations is met at all three corners. signoff notes that several benches reach some of their operating points only through ngspice's transient fallback; the operating-point rows hold VOUT within 2% at each of them. The CI run took 20.2 minutes on 8 cores (123 CPU-minutes), building the sequencer library and the amplifier's GDS first.
+
+### Accuracy
+
+The output error is judged by the error rows, whose 30 mismatch samples at each corner sweep the whole input range and load range. The terms below show where it comes from.
+
+| term | budget | this design | from |
 |---|---|---|---|
-| VOUT after wake-up, 100 uA | 1.1993 V | 1.176 V to 1.224 V | function_typical |
-| wake-up to within 2%, 10 mA, 2.7 V | 117.8 us | at most 200 us | wake |
-| READY after the output is within 2%, 100 uA | 144.5 us later | at least 0 | ready_after_regulation |
-| peak input current at wake-up, 10 mA, 2.7 V | 20.2 mA | at most 30 mA | inrush (stretch) |
-| soft-start ramp, 0 to 98% of VREF | 105.0 us | 85 us to 130 us | ramp_time (project) |
-| VOUT step at HANDOVER, 10 mA, 2.7 V | 1.2 mV | | |
-| output noise, 10 Hz to 100 kHz, 10 mA | 20.9 uVrms | at most 40 uVrms | noise |
-| output spot noise at 10 kHz, 10 mA | 63.0 nV/rtHz | at most 100 nV/rtHz | spot_noise (stretch) |
-| PSRR at 1 kHz, 10 mA, 2.7 V | 60.8 dB | at least 50 dB | psrr |
-| output error, mean and 3 sigma of 30 mismatch samples | -0.87% to +0.67% | within 2% | error_low, error_high |
-| phase margin, 100 uA to 10 mA, both ESR values | 84.3 deg at least | at least 45 deg | phase_margin |
-| crossover, 100 uA and 10 mA (ESR 10 mOhm) | 22.3 kHz and 825 kHz | | |
-| quiescent current, 100 uA load | 106.5 uA | at most 150 uA | quiescent |
-| bias start-up to 95% | 0.052 us | at most 10 us | bias_startup_time |
-| amplifier DC gain, EAO at 0.8 V and at VIN - 0.9 V | 101.4 dB and 97.6 dB | at least 80 dB | ota_gain_low, ota_gain_high (project) |
-| amplifier input noise, white and at 1 kHz | 12.9 and 83.1 nV/rtHz | at most 15 and 100 | ota_noise_white, ota_noise_1k (project) |
+| amplifier systematic offset | 0.3% | 0.06% (0.38 mV at the input) | amplifier bench, tt, extracted, CI run |
+| amplifier random offset, 3 sigma | 0.7% | 0.33% (2.0 mV at the input) | derived from the operating point, schematic (`signoff sim signoff/touna.toml ota_derived --schematic`) |
+| divider R1/R2 mismatch, 3 sigma | 0.3% | 0.34% (ratio sigma 0.23%) | a 20-seed run of the two resistors by hand outside CI, schematic |
+| line 2.7 V to 3.6 V and load 100 uA to 10 mA | 0.3% | inside the total below | error bench |
+| total, 3 sigma about the mean | 2% | -0.43% to +0.36% | error rows, CI run |
 
-The same run holds every built row at the slow and fast corners too, with one exception: the amplifier's gain at the top of its window is 78.9 dB at fast, against 80 dB. The worst corners are 139.5 us of wake-up (slow), 63.6 degrees of phase margin (fast, 100 uA), 23.7 uVrms of noise (fast) and 58.8 dB of PSRR (fast). The power-down current, stated at the fast corner only, is 0.30 uA against 2 uA. The run took 8.5 minutes on 8 cores.
+The divider's mismatch is a little above its share, and the total keeps a wide margin, so the divider keeps its 114 um² a resistor.
 
 ## Commands
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, KLayout, make, a C++ compiler, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; this cut ends SIGNOFF OPEN.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, KLayout, make, a C++ compiler, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. The regulator's configuration ends SIGNOFF OPEN, with only the items of signoff/pending open, and the amplifier's ends SIGNOFF PASS.
 
 | command | what it does |
 |---|---|
