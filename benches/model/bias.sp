@@ -1,0 +1,45 @@
+TOUNA model parameters: bias start-up and the input level at which BIAS_OK rises
+.include $ROOT/cells/touna_inbuf.spice
+.include $ROOT/cells/touna_levelshift.spice
+.include $ROOT/cells/touna_bias.spice
+.option method=gear reltol=1e-4
+
+* VIN rises over 40 us with the enable high, so BIAS_OK marks the input level where the bias runs
+VIN vin 0 pwl(0 0 40u {vdd})
+VDD dvdd 0 {dvdd}
+
+* BIAS_EN from a DVDD-level pin: off at 60 us, on again at 80 us
+VEN enpin 0 pwl(0 {dvdd} 60u {dvdd} 60.003u 0 80u 0 80.003u {dvdd})
+REN enpin enpad 10k
+XBUF dvdd 0 enpad enbuf touna_inbuf
+XLS dvdd vin 0 enbuf en enb touna_levelshift
+XBIAS vin 0 dvdd en enb pbias nbias biasok touna_bias
+
+* wire and the bias loads, one PMOS and one NMOS unit
+CWP pbias vin 50f
+CWN nbias 0 50f
+VDP dp 0 1.2
+XLP dp pbias vin vin sg13_hv_pmos w=32u l=2u ng=16
+VDN dn 0 1.5
+XLN dn nbias 0 0 sg13_hv_nmos w=12u l=2u ng=12
+
+* sequencer input
+XOK dvdd 0 biasok okbuf touna_inbuf
+
+.control
+set num_threads=1
+save v(vin) v(enpin) v(okbuf) v(dvdd)
+tran 2n 100u
+let vdh = v(dvdd)[0]/2
+meas tran t_ok_vin when v(okbuf)=$&vdh rise=1
+meas tran vin_bias_ok_v find v(vin) at=t_ok_vin
+meas tran t_en when v(enpin)=$&vdh rise=1 from=70u
+meas tran t_ok when v(okbuf)=$&vdh rise=1 from=70u
+meas tran t_off when v(okbuf)=$&vdh fall=1 from=55u
+let t_bias_us = (t_ok - t_en)*1e6
+let t_off_us = (t_off - 60u)*1e6
+echo "vin_bias_ok_v = $&vin_bias_ok_v"
+echo "t_bias_us = $&t_bias_us"
+echo "t_off_us = $&t_off_us"
+.endc
+.end

@@ -1,0 +1,78 @@
+// Real-number model of the TOUNA regulator macro: the sequencer's RTL around the analog part's equations.
+`timescale 1ns / 1ps
+
+module touna #(
+  parameter real TEMP_C          = 27.0,    // C
+  parameter real VIN_BIAS_OK_V   = 0.92,    // V
+  parameter real T_BIAS_US       = 0.095,   // us
+  parameter real T_SS_START_US   = 2.26,    // us
+  parameter real I_RAMP_UA       = 0.204,   // uA
+  parameter real C_SS_PF         = 34.2,    // pF
+  parameter real F_C_LIGHT_KHZ   = 29.0,    // kHz
+  parameter real F_C_HEAVY_KHZ   = 1067.0,  // kHz
+  parameter real ERR_PCT         = -0.02,   // %
+  parameter real IQ_UA           = 112.6,   // uA
+  parameter real IPD_UA          = 0.0003,  // uA
+  parameter real I_PASS_MAX_MA   = 384.0,   // mA
+  parameter real R_PASS_OHM      = 1.95,    // Ohm
+  parameter real C_OUT_UF        = 1.0,     // uF
+  parameter real STEP_NS         = 10.0     // ns
+) (
+  input  real  VIN,
+  input  real  DVDD,
+  input  real  VREF,
+  input  logic CLK,
+  input  logic PD,
+  output real  VOUT,
+  output logic READY,
+  input  real  IOUT,        // A, load current drawn from VOUT; real nets carry no current
+  output real  IVIN         // A, input current
+);
+
+  logic bias_en;
+  logic ramp_en;
+  logic handover;
+  logic bias_ok;
+  real  ss;
+
+  touna_seq sequencer (
+    .clk      (CLK),
+    .pd       (PD),
+    .bias_ok  (bias_ok),
+    .bias_en  (bias_en),
+    .ramp_en  (ramp_en),
+    .handover (handover),
+    .ready    (READY)
+  );
+
+  touna_analog #(
+    .TEMP_C        (TEMP_C),
+    .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
+    .T_BIAS_US     (T_BIAS_US),
+    .T_SS_START_US (T_SS_START_US),
+    .I_RAMP_UA     (I_RAMP_UA),
+    .C_SS_PF       (C_SS_PF),
+    .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
+    .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
+    .ERR_PCT       (ERR_PCT),
+    .IQ_UA         (IQ_UA),
+    .IPD_UA        (IPD_UA),
+    .I_PASS_MAX_MA (I_PASS_MAX_MA),
+    .R_PASS_OHM    (R_PASS_OHM),
+    .C_OUT_UF      (C_OUT_UF),
+    .STEP_NS       (STEP_NS)
+  ) analog (
+    .VIN      (VIN),
+    .DVDD     (DVDD),
+    .VREF     (VREF),
+    .IOUT     (IOUT),
+    .BIAS_EN  (bias_en),
+    .RAMP_EN  (ramp_en),
+    .HANDOVER (handover),
+    .BIAS_OK  (bias_ok),
+    .VOUT     (VOUT),
+    .IVIN     (IVIN),
+    .SS       (ss)
+  );
+
+endmodule

@@ -1,0 +1,108 @@
+// Real-number model of the regulator's analog part: bias, soft-start, loop, pass device and supply currents.
+`timescale 1ns / 1ps
+
+module touna_analog #(
+  parameter real TEMP_C          = 27.0,    // C, sets the thermal voltage of the ramp source
+  parameter real VIN_BIAS_OK_V   = 0.92,    // V, input level above which the bias runs
+  parameter real T_BIAS_US       = 0.095,   // us, BIAS_EN to BIAS_OK
+  parameter real T_SS_START_US   = 2.26,    // us, RAMP_EN to the ramp current
+  parameter real I_RAMP_UA       = 0.204,   // uA, ramp current into C_ss
+  parameter real C_SS_PF         = 34.2,    // pF, soft-start capacitance with its load
+  parameter real F_C_LIGHT_KHZ   = 29.0,    // kHz, loop crossover at 100 uA
+  parameter real F_C_HEAVY_KHZ   = 1067.0,  // kHz, loop crossover at 10 mA
+  parameter real ERR_PCT         = -0.02,   // %, untrimmed output error
+  parameter real IQ_UA           = 112.6,   // uA, quiescent current while regulating
+  parameter real IPD_UA          = 0.0003,  // uA, input current in power-down
+  parameter real I_PASS_MAX_MA   = 384.0,   // mA, pass device current with its gate at ground
+  parameter real R_PASS_OHM      = 1.95,    // Ohm, pass device in dropout
+  parameter real C_OUT_UF        = 1.0,     // uF, external output capacitor
+  parameter real STEP_NS         = 10.0     // ns, time step of the model
+) (
+  input  real  VIN,
+  input  real  DVDD,
+  input  real  VREF,
+  input  real  IOUT,        // A, load current drawn from VOUT
+  input  logic BIAS_EN,
+  input  logic RAMP_EN,
+  input  logic HANDOVER,
+  output logic BIAS_OK,
+  output real  VOUT,
+  output real  IVIN,        // A, input current
+  output real  SS
+);
+
+  localparam real K_OVER_Q = 8.617333e-5;
+  localparam real U_T = K_OVER_Q * (TEMP_C + 273.15);
+  localparam real DT = STEP_NS * 1e-9;
+  localparam real I_LIGHT = 100e-6;
+  localparam real I_HEAVY = 10e-3;
+  localparam real C_OUT = C_OUT_UF * 1e-6;
+
+  real bias_on_time;
+  real ramp_on_time;
+  real now;
+  real vtarget;
+  real ipass;
+  real ipass_headroom;
+  real iload;
+  real fc;
+  real tau;
+  real vref_held;
+  logic bias_running;
+
+  initial begin
+    BIAS_OK = 1'b0;
+    VOUT = 0.0;
+    IVIN = 0.0;
+    SS = 0.0;
+    bias_on_time = -1.0;
+    ramp_on_time = -1.0;
+  end
+
+  always #(STEP_NS) begin
+    now = $realtime * 1e-9;
+    vref_held = (VREF > 0.0) ? VREF : 0.0;
+
+    // bias start-up and BIAS_OK
+    bias_running = BIAS_EN && (VIN >= VIN_BIAS_OK_V);
+    if (!bias_running) bias_on_time = -1.0;
+    else if (bias_on_time < 0.0) bias_on_time = now;
+    BIAS_OK = bias_running && (DVDD > 0.5) && (now - bias_on_time >= T_BIAS_US * 1e-6);
+
+    // soft-start: C_ss charged by I_ramp, the source's drain saturating as SS nears VREF
+    if (!RAMP_EN || !bias_running) begin
+      SS = 0.0;
+      ramp_on_time = -1.0;
+    end else if (HANDOVER) begin
+      SS = vref_held;
+    end else begin
+      if (ramp_on_time < 0.0) ramp_on_time = now;
+      if (now - ramp_on_time >= T_SS_START_US * 1e-6 && SS < vref_held)
+        SS = SS + I_RAMP_UA / C_SS_PF * 1e6 * DT * (1.0 - $exp(-(vref_held - SS) / U_T));
+    end
+
+    // loop crossover, a power law in the load between 100 uA and 10 mA
+    iload = (IOUT < I_LIGHT) ? I_LIGHT : (IOUT > I_HEAVY) ? I_HEAVY : IOUT;
+    fc = F_C_LIGHT_KHZ * 1e3 * $pow(F_C_HEAVY_KHZ / F_C_LIGHT_KHZ, $ln(iload / I_LIGHT) / $ln(I_HEAVY / I_LIGHT));
+    tau = 1.0 / (6.283185307 * fc);
+
+    // loop: VOUT follows 2 SS with the crossover's time constant
+    // the pass device sources only, up to its current and its headroom
+    if (RAMP_EN && bias_running) begin
+      vtarget = 2.0 * SS * (1.0 + ERR_PCT / 100.0);
+      ipass = IOUT + C_OUT * (vtarget - VOUT) * (1.0 - $exp(-DT / tau)) / DT;
+      ipass_headroom = (VIN - VOUT) / R_PASS_OHM;
+      if (ipass > I_PASS_MAX_MA * 1e-3) ipass = I_PASS_MAX_MA * 1e-3;
+      if (ipass > ipass_headroom) ipass = ipass_headroom;
+      if (ipass < 0.0) ipass = 0.0;
+    end else begin
+      ipass = 0.0;
+    end
+    VOUT = VOUT + (ipass - IOUT) * DT / C_OUT;
+    if (VOUT < 0.0) VOUT = 0.0;
+
+    // input current: pass device, then quiescent or power-down
+    IVIN = ipass + (BIAS_EN ? IQ_UA * 1e-6 : IPD_UA * 1e-6);
+  end
+
+endmodule
