@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all tools wake gds layout-plot test clean
+.PHONY: all tools wake gds layout-plot flow unit test clean
 
 all: tools build/seq/touna_seq_cosim.so
 
@@ -36,12 +36,19 @@ gds: | tools
 layout-plot: gds
 	klayout -zz -r layout/plot_layout.py
 
+# SEQUENCER THROUGH THE STOCK OPENROAD FLOW
+flow:
+	flow/run
+
 # MAIN JOB
 wake: all
 	signoff sim signoff/touna.toml wake --corner tt --at iload=1e-4
 
 # TESTS
-test: all gds
+unit:
+	python3 -m unittest discover -s tests
+
+test: all gds unit
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
