@@ -16,6 +16,10 @@ tools:
 	@command -v verilator >/dev/null || { echo "make: Verilator is not on the PATH" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "make: signoff is not on the PATH; the project needs it for its benches and sign-off" >&2; exit 1; }
 	@command -v klayout >/dev/null || { echo "make: klayout is not on the PATH; it draws the amplifier's layout" >&2; exit 1; }
+	@command -v iverilog >/dev/null || { echo "make: Icarus Verilog is not on the PATH; it runs the model and the sequencer's benches" >&2; exit 1; }
+	@command -v openroad >/dev/null || { echo "make: openroad is not on the PATH; the sequencer's flow needs it" >&2; exit 1; }
+	@command -v yosys >/dev/null || { echo "make: yosys is not on the PATH; the sequencer's flow needs it" >&2; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "make: FLOW_HOME ($$FLOW_HOME) holds no OpenROAD-flow-scripts Makefile" >&2; exit 1; }
 
 # SEQUENCER LIBRARY FOR D_COSIM
 # vlnggen names its output after the first .v argument, and ours are .sv, so it writes ".so" and we rename it.
