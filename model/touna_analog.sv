@@ -70,12 +70,13 @@ module touna_analog #(
     BIAS_OK = bias_running && (DVDD > 0.5) && (now - bias_on_time >= T_BIAS_US * 1e-6);
 
     // soft-start: C_ss charged by I_ramp, the source's drain saturating as SS nears VREF
-    if (!RAMP_EN || !bias_running) begin
+    // only RAMP_EN discharges C_ss; without the bias the ramp current stops and SS holds
+    if (!RAMP_EN) begin
       SS = 0.0;
       ramp_on_time = -1.0;
     end else if (HANDOVER) begin
       SS = vref_held;
-    end else begin
+    end else if (bias_running) begin
       if (ramp_on_time < 0.0) ramp_on_time = now;
       if (now - ramp_on_time >= T_SS_START_US * 1e-6 && SS < vref_held)
         SS = SS + I_RAMP_UA / C_SS_PF * 1e6 * DT * (1.0 - $exp(-(vref_held - SS) / U_T));

@@ -35,7 +35,8 @@ CWC ssc 0 50f
 .control
 set num_threads=1
 save v(ss) v(vref) v(ramppin) v(dvdd) i(VSSAC)
-tran 20n 160u
+* long enough for twice the ramp
+tran 20n 300u
 let vdh = v(dvdd)[0]/2
 meas tran ten when v(ramppin)=$&vdh rise=1
 meas tran vref_v find v(vref) at=4u

@@ -61,7 +61,7 @@ module wake_bench #(
   // clock of 1 MHz, first rising edge at 0.5 us
   initial begin
     clk = 1'b0;
-    #500;
+    #500 clk = 1'b1;
     forever #500 clk = ~clk;
   end
 
