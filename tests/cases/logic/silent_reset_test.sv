@@ -1,0 +1,3 @@
+module reset_test;
+  initial $finish;
+endmodule

@@ -1,0 +1,65 @@
+# Sequencer bench and reset test
+
+The sequencer wakes the regulator in four steps on a 1 MHz clock. PD is an asynchronous reset; its release and BIAS_OK each pass two flops. After the release the sequencer raises BIAS_EN, waits for BIAS_OK and 8 cycles, raises RAMP_EN for 150 cycles, closes HANDOVER, and raises READY 100 cycles later. A loss of BIAS_OK in RAMP or ON sends it back to waiting for the bias with RAMP_EN, HANDOVER and READY low.
+
+| port | direction | what it does |
+|---|---|---|
+| clk | in | 1 MHz clock |
+| pd | in | 1 is power-down; resets every register at once |
+| bias_ok | in | asynchronous, from the bias cell through the model |
+| bias_en | out | enables the bias, two edges after the release |
+| ramp_en | out | runs the soft-start; stays high in ON |
+| handover | out | ties the amplifier's input to VREF |
+| ready | out | the output is regulating |
+
+We check it in Icarus in two runs, which `bash benches/logic/run` compiles and runs. signoff runs the same script as the bench `logic`, whose figures feed the rows logic_bench and logic_reset.
+
+## Bench around the model
+
+The bench drives the real-number model of the macro, sequencer included, with its typical parameters from the block simulations at tt. The clock rises at 0.5 us and every microsecond after, as in the transistor benches, and PD and VIN change on whole microseconds, half a cycle from the rising edges. The load is a resistor, 100 uA or 10 mA at 1.2 V. Between cases PD is high and a 1.2 Ohm discharge empties the output, so that each case starts from rest.
+
+The bench times every edge from the event that causes it. From the release of PD it expects BIAS_EN at the second rising edge. From the model's BIAS_OK it expects RAMP_EN 9 edges after the first edge that samples it, HANDOVER 150 cycles later and READY 100 cycles after that. A loss of BIAS_OK must drop the outputs at the third edge after it. Each edge must come once, at its cycle.
+
+Every case also holds these at all times:
+- all outputs low while PD is high, and low a picosecond after PD rises, before any clock edge;
+- RAMP_EN only with BIAS_EN, HANDOVER only with RAMP_EN, READY only with HANDOVER;
+- no unknown output, and no change but at a rising clock edge or with PD;
+- READY only with VOUT within 2% of 2 VREF;
+- the soft-start at zero when RAMP_EN rises, and within 2% of VREF when HANDOVER rises.
+
+| case | what it does |
+|---|---|
+| normal wake-up | 100 uA at 3.3 V, and 10 mA at 2.7 V; then READY and VOUT held for 100 us |
+| BIAS_OK withheld | VIN at 0 V for 300 cycles: BIAS_EN alone; then VIN arrives and the wake-up completes |
+| BIAS_OK dropped | VIN dips to 0.5 V for 20 us in RAMP, in ON before READY and in ON after READY; a full soft start follows |
+| PD in each state | PD high for about 5 us in the release, in BIAS, in RAMP, in ON before READY and in ON after READY |
+| PD in the ramp | pulses of 0.2 us between two edges at the start and in the middle of the ramp, and of 3 us late in it |
+| charged restart | PD for 10 us at 100 uA, and for 1 us at 10 mA, after READY, with VOUT still within 2% |
+
+Each failed check prints a line that starts with MISS and names its case; an invariant counts once a case, at its first breach.
+
+## Reset test
+
+The reset test drives the sequencer alone. Every input starts unknown, the clock included; then PD rises and stays high while the clock runs, with BIAS_OK unknown, low, high and unknown again. PD then falls with BIAS_OK known, and the whole sequence runs to READY before PD rises once more. From the rise of PD on, the test samples the four outputs at each of their events and a picosecond after each clock edge, and counts those ever unknown.
+
+On a copy with READY's reset removed it counts 1, and on a copy whose release flops reset only on the clock it counts 1 (BIAS_EN).
+
+## Results
+
+From `signoff sim signoff/touna.toml logic`, which takes 8 s on one core.
+
+| figure | value | limit |
+|---|---|---|
+| failures | 0 of 665 checks | at most 0 |
+| x_outputs | 0 | at most 0 |
+| BIAS_EN, RAMP_EN, HANDOVER, READY after the release of PD | 1.5, 11.5, 161.5, 261.5 us | |
+| VOUT within 2% before READY, least over the cases | 137.2 us | |
+| VOUT 100 us after READY, both loads | 1.1998 V | 1.176 V to 1.224 V |
+
+## Planted fault
+
+In the fault the sequence reads BIAS_OK from its pin instead of from the synchroniser. Every wake-up then runs two cycles early, and the bench reports 69 failures instead of none.
+
+## Not covered
+
+A loss of BIAS_OK that starts and ends between two rising edges never reaches the synchroniser. In the model such a loss empties the soft-start, while the sequencer goes on with its count, so HANDOVER closes with SS below VREF; READY still comes with VOUT within 2%. The bench holds no such case. In the circuit the only discharge of C_ss is its switch on RAMP_ENB, and we have not simulated such a short loss at transistor level.
