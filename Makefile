@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all tools wake gds layout-plot test clean
+.PHONY: all tools wake gds layout-plot plots test clean
 
 all: tools build/seq/touna_seq_cosim.so
 
@@ -39,6 +39,15 @@ layout-plot: gds
 # MAIN JOB
 wake: all
 	signoff sim signoff/touna.toml wake --corner tt --at iload=1e-4
+
+# DATASHEET PLOTS
+# A failed install removes the environment, so that the next run installs it again.
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib==3.10.9 || { rm -rf build/venv; exit 1; }
+
+plots: all gds build/venv/bin/python
+	build/venv/bin/python plots/plot.py
 
 # TESTS
 test: all gds
