@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all tools wake gds layout-plot flow unit test clean
+.PHONY: all tools wake gds layout-plot flow plots unit test clean
 
 all: tools build/seq/touna_seq_cosim.so
 
@@ -47,6 +47,15 @@ flow:
 # MAIN JOB
 wake: all
 	signoff sim signoff/touna.toml wake --corner tt --at iload=1e-4
+
+# DATASHEET PLOTS
+# A failed install removes the environment, so that the next run installs it again.
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib==3.10.9 || { rm -rf build/venv; exit 1; }
+
+plots: all gds build/venv/bin/python
+	build/venv/bin/python plots/plot.py
 
 # TESTS
 unit:
