@@ -14,7 +14,7 @@ BLOCK_DECKS = [
     ("pass", "benches/model/pass.sp", ["i_pass_max_ma", "r_pass_ohm"], None),
     ("loop_heavy", "benches/loop.sp", ["fc_khz", "pm_deg", "vout_op_v"], 10e-3),
     ("loop_light", "benches/loop.sp", ["fc_khz", "pm_deg", "vout_op_v"], 100e-6),
-    ("level", "benches/iq.sp", ["iq_ua", "vout_v"], None),
+    ("level", "benches/model/level.sp", ["iq_ua", "vout_v", "vref_v"], None),
     ("powerdown", "benches/pd.sp", ["ipd_ua"], None),
 ]
 WAKE_DECK = ("wake", "benches/wake.sp", ["t_wake_us", "vout_v"], None)
@@ -149,7 +149,7 @@ def model_parameters(figures, temp_c):
         "C_SS_PF": ramp["c_ss_pf"],
         "F_C_LIGHT_KHZ": figures["loop_light"]["fc_khz"],
         "F_C_HEAVY_KHZ": figures["loop_heavy"]["fc_khz"],
-        "ERR_PCT": output_error_pct(figures["level"]["vout_v"]),
+        "ERR_PCT": output_error_pct(figures["level"]["vout_v"], figures["level"]["vref_v"]),
         "IQ_UA": figures["level"]["iq_ua"],
         "IPD_UA": figures["powerdown"]["ipd_ua"],
         "I_PASS_MAX_MA": figures["pass"]["i_pass_max_ma"],
@@ -167,11 +167,12 @@ def header_with_load(header, load):
 
 
 def run_deck(name, deck_path, names, load, netlist, env, folder):
-    header = env["SIGNOFF_HEADER"]
+    header = Path(env["SIGNOFF_HEADER"])
     if load is not None:
         header = folder / f"{name}.header.spice"
         header.write_text(header_with_load(Path(env["SIGNOFF_HEADER"]).read_text(), load))
-    deck = prepare_deck((ROOT / deck_path).read_text(), netlist, header, env["SIGNOFF_NETLIST"], folder)
+    # ngspice finds no file behind a path with a double slash
+    deck = prepare_deck((ROOT / deck_path).read_text(), netlist, header, Path(env["SIGNOFF_NETLIST"]), folder)
     # the loop bench's ESR
     deck = deck.replace("\n", f"\n.param esr={ESR_OHM}\n", 1)
     run = folder / f"{name}.sp"
