@@ -449,6 +449,21 @@ module sequencer_bench;
     finish();
   endtask
 
+  // VIN below the bias threshold between two clock edges, so the synchroniser never sees BIAS_OK fall
+  task automatic short_dip(input string name, input real t_from_release, input real width);
+    start(name);
+    park(VIN_HIGH_V, LIGHT_A);
+    begin_wake(1'b1);
+    wait_until(plan_from + t_from_release);
+    vin = VIN_DIP_V;
+    #(width);
+    vin = VIN_HIGH_V;
+    complete_wake();
+    $display("%s: SS %.4f V, VOUT %.4f V at the end", name, regulator.ss, vout);
+    hold(20000.0);
+    finish();
+  endtask
+
   // Times are from the release of PD, on whole microseconds; the clock rises half a cycle later.
   // A plain wake-up has BIAS_EN at 1.5 us, RAMP_EN at 11.5 us, HANDOVER at 161.5 us and READY at 261.5 us.
   initial begin
@@ -488,6 +503,8 @@ module sequencer_bench;
     pd_in_state("PD pulse of 3 us late in the ramp", 151250.0, 4'b0011, 3000.0);
     charged_restart("restart from a charged output, 100 uA, 3.3 V", LIGHT_A, VIN_HIGH_V, 9750.0);
     charged_restart("restart from a charged output, 10 mA, 2.7 V", HEAVY_A, VIN_LOW_V, 750.0);
+    short_dip("VIN dip of 0.3 us in the middle of the ramp", 81600.0, 300.0);
+    short_dip("VIN dip of 0.3 us late in the ramp", 151600.0, 300.0);
 
     $display("least time from VOUT within 2%% to READY: %.1f us", least_margin / 1000.0);
     $display("model: typical parameters; %0d checks, %0d failed", checks, failures);

@@ -35,6 +35,7 @@ Every case also holds these at all times:
 | PD in each state | PD high for about 5 us in the release, in BIAS, in RAMP, in ON before READY and in ON after READY |
 | PD in the ramp | pulses of 0.2 us between two edges at the start and in the middle of the ramp, and of 3 us late in it |
 | charged restart | PD for 10 us at 100 uA, and for 1 us at 10 mA, after READY, with VOUT still within 2% |
+| short VIN dip | VIN at 0.5 V for 0.3 us between two edges, in the middle and late in the ramp: the synchroniser never sees BIAS_OK fall, the ramp pauses and HANDOVER still finds SS within 2% of VREF |
 
 Each failed check prints a line that starts with MISS and names its case; an invariant counts once a case, at its first breach.
 
@@ -50,10 +51,10 @@ From `signoff sim signoff/touna.toml logic`, which takes 8 s on one core.
 
 | figure | value | limit |
 |---|---|---|
-| failures | 0 of 665 checks | at most 0 |
+| failures | 0 of 717 checks | at most 0 |
 | x_outputs | 0 | at most 0 |
 | BIAS_EN, RAMP_EN, HANDOVER, READY after the release of PD | 1.5, 11.5, 161.5, 261.5 us | |
-| VOUT within 2% before READY, least over the cases | 137.2 us | |
+| VOUT within 2% before READY, least over the cases | 136.9 us | |
 | VOUT 100 us after READY, both loads | 1.1998 V | 1.176 V to 1.224 V |
 
 ## Planted fault
@@ -62,4 +63,4 @@ In the fault the sequence reads BIAS_OK from its pin instead of from the synchro
 
 ## Not covered
 
-A loss of BIAS_OK that starts and ends between two rising edges never reaches the synchroniser. In the model such a loss empties the soft-start, while the sequencer goes on with its count, so HANDOVER closes with SS below VREF; READY still comes with VOUT within 2%. The bench holds no such case. In the circuit the only discharge of C_ss is its switch on RAMP_ENB, and we have not simulated such a short loss at transistor level.
+A loss of BIAS_OK shorter than a clock cycle is held only as far as the model goes: in the model the ramp pauses while the bias is off and C_ss keeps its charge, as in the circuit, where the only discharge of C_ss is its switch on RAMP_ENB. We have not simulated such a short loss at transistor level.
