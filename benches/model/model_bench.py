@@ -184,8 +184,8 @@ def run_deck(name, deck_path, names, load, netlist, env, folder):
     text = log.read_text()
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    check_log(text)
     try:
+        check_log(text)
         return read_figures(text, names)
     except BenchError as error:
         raise BenchError(f"{name}: {error}")
