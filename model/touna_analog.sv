@@ -44,9 +44,12 @@ module touna_analog #(
   real vtarget;
   real ipass;
   real ipass_headroom;
-  real iload;
+  real ipass_range;
   real fc;
-  real tau;
+  real gm;
+  real error;
+  real iintegral;
+  real ilimit;
   real vref_held;
   logic bias_running;
 
@@ -57,6 +60,8 @@ module touna_analog #(
     SS = 0.0;
     bias_on_time = -1.0;
     ramp_on_time = -1.0;
+    iintegral = 0.0;
+    ipass = 0.0;
   end
 
   always #(STEP_NS) begin
@@ -82,21 +87,29 @@ module touna_analog #(
         SS = SS + I_RAMP_UA / C_SS_PF * 1e6 * DT * (1.0 - $exp(-(vref_held - SS) / U_T));
     end
 
-    // loop crossover, a power law in the load between 100 uA and 10 mA
-    iload = (IOUT < I_LIGHT) ? I_LIGHT : (IOUT > I_HEAVY) ? I_HEAVY : IOUT;
-    fc = F_C_LIGHT_KHZ * 1e3 * $pow(F_C_HEAVY_KHZ / F_C_LIGHT_KHZ, $ln(iload / I_LIGHT) / $ln(I_HEAVY / I_LIGHT));
-    tau = 1.0 / (6.283185307 * fc);
+    // loop crossover, a power law in the pass current between 100 uA and 10 mA
+    // the pass device's gm sets it, so it follows the pass current, not the load
+    ipass_range = (ipass < I_LIGHT) ? I_LIGHT : (ipass > I_HEAVY) ? I_HEAVY : ipass;
+    fc = F_C_LIGHT_KHZ * 1e3 * $pow(F_C_HEAVY_KHZ / F_C_LIGHT_KHZ, $ln(ipass_range / I_LIGHT) / $ln(I_HEAVY / I_LIGHT));
+    gm = 6.283185307 * fc * C_OUT;
 
-    // loop: VOUT follows 2 SS with the crossover's time constant
+    // loop: the pass current from the error at FB, proportional with the crossover's gm,
+    // and integral from a decade below the crossover, so that the output settles to 2 SS
     // the pass device sources only, up to its current and its headroom
     if (RAMP_EN && bias_running) begin
       vtarget = 2.0 * SS * (1.0 + ERR_PCT / 100.0);
-      ipass = IOUT + C_OUT * (vtarget - VOUT) * (1.0 - $exp(-DT / tau)) / DT;
-      ipass_headroom = (VIN - VOUT) / R_PASS_OHM;
-      if (ipass > I_PASS_MAX_MA * 1e-3) ipass = I_PASS_MAX_MA * 1e-3;
-      if (ipass > ipass_headroom) ipass = ipass_headroom;
+      error = vtarget - VOUT;
+      ilimit = (VIN - VOUT) / R_PASS_OHM;
+      if (ilimit > I_PASS_MAX_MA * 1e-3) ilimit = I_PASS_MAX_MA * 1e-3;
+      if (ilimit < 0.0) ilimit = 0.0;
+      iintegral = iintegral + gm * 0.1 * 6.283185307 * fc * error * DT;
+      if (iintegral > ilimit) iintegral = ilimit;
+      if (iintegral < 0.0) iintegral = 0.0;
+      ipass = iintegral + gm * error;
+      if (ipass > ilimit) ipass = ilimit;
       if (ipass < 0.0) ipass = 0.0;
     end else begin
+      iintegral = 0.0;
       ipass = 0.0;
     end
     VOUT = VOUT + (ipass - IOUT) * DT / C_OUT;
