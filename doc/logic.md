@@ -54,7 +54,7 @@ From `signoff sim signoff/touna.toml logic`, which takes 8 s on one core.
 | failures | 0 of 717 checks | at most 0 |
 | x_outputs | 0 | at most 0 |
 | BIAS_EN, RAMP_EN, HANDOVER, READY after the release of PD | 1.5, 11.5, 161.5, 261.5 us | |
-| VOUT within 2% before READY, least over the cases | 136.9 us | |
+| VOUT within 2% before READY, least over the cases | 144.6 us | |
 | VOUT 100 us after READY, both loads | 1.1998 V | 1.176 V to 1.224 V |
 
 ## Planted fault
