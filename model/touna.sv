@@ -8,13 +8,15 @@ module touna #(
   parameter real T_SS_START_US   = 2.26,    // us
   parameter real I_RAMP_UA       = 0.204,   // uA
   parameter real C_SS_PF         = 34.2,    // pF
-  parameter real F_C_LIGHT_KHZ   = 29.0,    // kHz
+  parameter real F_C_LIGHT_KHZ   = 28.6,    // kHz
   parameter real F_C_HEAVY_KHZ   = 1067.0,  // kHz
+  parameter real PM_LIGHT_DEG    = 87.0,    // deg
+  parameter real PM_HEAVY_DEG    = 75.8,    // deg
   parameter real ERR_PCT         = -0.02,   // %
   parameter real IQ_UA           = 112.6,   // uA
   parameter real IPD_UA          = 0.0003,  // uA
-  parameter real I_PASS_MAX_MA   = 384.0,   // mA
-  parameter real R_PASS_OHM      = 1.95,    // Ohm
+  parameter real I_PASS_MAX_MA   = 190.6,   // mA
+  parameter real R_PASS_OHM      = 2.64,    // Ohm
   parameter real C_OUT_UF        = 1.0,     // uF
   parameter real STEP_NS         = 10.0     // ns
 ) (
@@ -54,6 +56,8 @@ module touna #(
     .C_SS_PF       (C_SS_PF),
     .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
     .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
+    .PM_LIGHT_DEG  (PM_LIGHT_DEG),
+    .PM_HEAVY_DEG  (PM_HEAVY_DEG),
     .ERR_PCT       (ERR_PCT),
     .IQ_UA         (IQ_UA),
     .IPD_UA        (IPD_UA),

@@ -8,13 +8,15 @@ module touna_analog #(
   parameter real T_SS_START_US   = 2.26,    // us, RAMP_EN to the ramp current
   parameter real I_RAMP_UA       = 0.204,   // uA, ramp current into C_ss
   parameter real C_SS_PF         = 34.2,    // pF, soft-start capacitance with its load
-  parameter real F_C_LIGHT_KHZ   = 29.0,    // kHz, loop crossover at 100 uA
+  parameter real F_C_LIGHT_KHZ   = 28.6,    // kHz, loop crossover at 100 uA
   parameter real F_C_HEAVY_KHZ   = 1067.0,  // kHz, loop crossover at 10 mA
+  parameter real PM_LIGHT_DEG    = 87.0,    // deg, loop phase margin at 100 uA
+  parameter real PM_HEAVY_DEG    = 75.8,    // deg, loop phase margin at 10 mA
   parameter real ERR_PCT         = -0.02,   // %, untrimmed output error
   parameter real IQ_UA           = 112.6,   // uA, quiescent current while regulating
   parameter real IPD_UA          = 0.0003,  // uA, input current in power-down
-  parameter real I_PASS_MAX_MA   = 384.0,   // mA, pass device current with its gate at ground
-  parameter real R_PASS_OHM      = 1.95,    // Ohm, pass device in dropout
+  parameter real I_PASS_MAX_MA   = 190.6,   // mA, pass device current at the buffer's full drive
+  parameter real R_PASS_OHM      = 2.64,    // Ohm, pass device in dropout
   parameter real C_OUT_UF        = 1.0,     // uF, external output capacitor
   parameter real STEP_NS         = 10.0     // ns, time step of the model
 ) (
@@ -36,6 +38,9 @@ module touna_analog #(
   localparam real DT = STEP_NS * 1e-9;
   localparam real I_LIGHT = 100e-6;
   localparam real I_HEAVY = 10e-3;
+  localparam real PI = 3.14159265358979;
+  // the integral path's zero, a decade below the crossover, costs 5.7 degrees
+  localparam real PM_MOST_DEG = 90.0 - 5.71;
   localparam real C_OUT = C_OUT_UF * 1e-6;
 
   real bias_on_time;
@@ -47,6 +52,12 @@ module touna_analog #(
   real ipass_range;
   real fc;
   real gm;
+  real share;
+  real pm;
+  real lag_rad;
+  real tau_lag;
+  real icommand;
+  real ilagged;
   real error;
   real iintegral;
   real ilimit;
@@ -62,6 +73,7 @@ module touna_analog #(
     ramp_on_time = -1.0;
     iintegral = 0.0;
     ipass = 0.0;
+    ilagged = 0.0;
   end
 
   always #(STEP_NS) begin
@@ -87,14 +99,20 @@ module touna_analog #(
         SS = SS + I_RAMP_UA / C_SS_PF * 1e6 * DT * (1.0 - $exp(-(vref_held - SS) / U_T));
     end
 
-    // loop crossover, a power law in the pass current between 100 uA and 10 mA
-    // the pass device's gm sets it, so it follows the pass current, not the load
+    // loop crossover and phase margin, power law and log-linear in the pass current between 100 uA and 10 mA
+    // the pass device's gm sets them, so they follow the pass current, not the load
     ipass_range = (ipass < I_LIGHT) ? I_LIGHT : (ipass > I_HEAVY) ? I_HEAVY : ipass;
-    fc = F_C_LIGHT_KHZ * 1e3 * $pow(F_C_HEAVY_KHZ / F_C_LIGHT_KHZ, $ln(ipass_range / I_LIGHT) / $ln(I_HEAVY / I_LIGHT));
-    gm = 6.283185307 * fc * C_OUT;
+    share = $ln(ipass_range / I_LIGHT) / $ln(I_HEAVY / I_LIGHT);
+    fc = F_C_LIGHT_KHZ * 1e3 * $pow(F_C_HEAVY_KHZ / F_C_LIGHT_KHZ, share);
+    pm = PM_LIGHT_DEG + (PM_HEAVY_DEG - PM_LIGHT_DEG) * share;
 
-    // loop: the pass current from the error at FB, proportional with the crossover's gm,
-    // and integral from a decade below the crossover, so that the output settles to 2 SS
+    // two equal lag poles take the rest of the phase at the crossover, and gm makes up their loss of gain
+    lag_rad = (PM_MOST_DEG - ((pm < PM_MOST_DEG) ? pm : PM_MOST_DEG)) / 2.0 * PI / 180.0;
+    tau_lag = $tan(lag_rad) / (2.0 * PI * fc);
+    gm = 2.0 * PI * fc * C_OUT * (1.0 + $tan(lag_rad) * $tan(lag_rad));
+
+    // loop: the pass current from the error at FB, proportional with gm and integral from a decade
+    // below the crossover, so that the output settles to 2 SS, then through the two lag poles
     // the pass device sources only, up to its current and its headroom
     if (RAMP_EN && bias_running) begin
       vtarget = 2.0 * SS * (1.0 + ERR_PCT / 100.0);
@@ -102,14 +120,17 @@ module touna_analog #(
       ilimit = (VIN - VOUT) / R_PASS_OHM;
       if (ilimit > I_PASS_MAX_MA * 1e-3) ilimit = I_PASS_MAX_MA * 1e-3;
       if (ilimit < 0.0) ilimit = 0.0;
-      iintegral = iintegral + gm * 0.1 * 6.283185307 * fc * error * DT;
+      iintegral = iintegral + gm * 0.2 * PI * fc * error * DT;
       if (iintegral > ilimit) iintegral = ilimit;
       if (iintegral < 0.0) iintegral = 0.0;
-      ipass = iintegral + gm * error;
-      if (ipass > ilimit) ipass = ilimit;
-      if (ipass < 0.0) ipass = 0.0;
+      icommand = iintegral + gm * error;
+      if (icommand > ilimit) icommand = ilimit;
+      if (icommand < 0.0) icommand = 0.0;
+      ilagged = ilagged + (icommand - ilagged) * (1.0 - $exp(-DT / (tau_lag + 1e-15)));
+      ipass = ipass + (ilagged - ipass) * (1.0 - $exp(-DT / (tau_lag + 1e-15)));
     end else begin
       iintegral = 0.0;
+      ilagged = 0.0;
       ipass = 0.0;
     end
     VOUT = VOUT + (ipass - IOUT) * DT / C_OUT;

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BLOCK_DECKS = [
     ("bias", "benches/model/bias.sp", ["vin_bias_ok_v", "t_bias_us"], None),
     ("ramp", "benches/model/ramp.sp", ["vref_v", "slope_v_per_us", "t_start_us", "c_ss_pf", "t_ramp_us"], None),
-    ("pass", "benches/model/pass.sp", ["i_pass_max_ma", "r_pass_ohm"], None),
+    ("pass", "benches/model/pass.sp", ["i_pass_max_ma", "r_pass_ohm", "pg_v"], None),
     ("loop_heavy", "benches/loop.sp", ["fc_khz", "pm_deg", "vout_op_v"], 10e-3),
     ("loop_light", "benches/loop.sp", ["fc_khz", "pm_deg", "vout_op_v"], 100e-6),
     ("level", "benches/model/level.sp", ["iq_ua", "vout_v", "vref_v"], None),
@@ -149,6 +149,8 @@ def model_parameters(figures, temp_c):
         "C_SS_PF": ramp["c_ss_pf"],
         "F_C_LIGHT_KHZ": figures["loop_light"]["fc_khz"],
         "F_C_HEAVY_KHZ": figures["loop_heavy"]["fc_khz"],
+        "PM_LIGHT_DEG": figures["loop_light"]["pm_deg"],
+        "PM_HEAVY_DEG": figures["loop_heavy"]["pm_deg"],
         "ERR_PCT": output_error_pct(figures["level"]["vout_v"], figures["level"]["vref_v"]),
         "IQ_UA": figures["level"]["iq_ua"],
         "IPD_UA": figures["powerdown"]["ipd_ua"],

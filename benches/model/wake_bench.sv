@@ -12,13 +12,15 @@ module wake_bench #(
   parameter real T_SS_START_US   = 2.26,
   parameter real I_RAMP_UA       = 0.204,
   parameter real C_SS_PF         = 34.2,
-  parameter real F_C_LIGHT_KHZ   = 29.0,
+  parameter real F_C_LIGHT_KHZ   = 28.6,
   parameter real F_C_HEAVY_KHZ   = 1067.0,
+  parameter real PM_LIGHT_DEG    = 87.0,
+  parameter real PM_HEAVY_DEG    = 75.8,
   parameter real ERR_PCT         = -0.02,
   parameter real IQ_UA           = 112.6,
   parameter real IPD_UA          = 0.0003,
-  parameter real I_PASS_MAX_MA   = 384.0,
-  parameter real R_PASS_OHM      = 1.95
+  parameter real I_PASS_MAX_MA   = 190.6,
+  parameter real R_PASS_OHM      = 2.64
 );
 
   real vin;
@@ -41,6 +43,8 @@ module wake_bench #(
     .C_SS_PF       (C_SS_PF),
     .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
     .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
+    .PM_LIGHT_DEG  (PM_LIGHT_DEG),
+    .PM_HEAVY_DEG  (PM_HEAVY_DEG),
     .ERR_PCT       (ERR_PCT),
     .IQ_UA         (IQ_UA),
     .IPD_UA        (IPD_UA),

@@ -4,19 +4,9 @@ TOUNA is a 1.2 V low-noise linear regulator hard macro on IHP SG13G2 for analog 
 
 Every block is transistors in a hand-written SPICE subcircuit. The error amplifier is also drawn, by a KLayout script from the kit's PCells, and every regulator bench simulates its extracted layout; the other blocks are simulated from their schematics. What is not met or not built yet is listed in signoff/pending.
 
-## Block diagram
+The datasheet, doc/datasheet.md, has the block diagram, the pins, the conditions of use, the electrical characteristics over the corners, the typical curves, the amplifier's layout and how to use the real-number model in chip simulation.
 
-```
- VREF ──10k──┬───────────────[HANDOVER switch]──┐
-             └─[VREF across rppd]─> ramp ─> SS ─┴─> INN ┐
-                                                        ├─ MRFC OTA ─> EAO ─[follower]─> PG ─[pass PMOS]─> VOUT ─┬─ 1 uF
- FB ───────────────────────────────────────────────> INP┘      │                                                 ├─ R1 ∥ Cff
-                                                             Rz─Cc to VIN                                   FB ──┤
-                                                                                                                 └─ R2
- CLK, PD ─> input stages ─> sequencer (d_cosim) ─> BIAS_EN, RAMP_EN, HANDOVER ─> level shifters ─> VIN domain
-                                 ^        └──────> READY
-                                 └── BIAS_OK <── constant-gm bias ─> OTA, buffer and soft-start currents
-```
+## Blocks
 
 | cell | what it is |
 |---|---|
@@ -32,22 +22,7 @@ Every block is transistors in a hand-written SPICE subcircuit. The error amplifi
 
 The sequencer (rtl/touna_seq.sv) holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, ramps the soft-start for 150 cycles, closes HANDOVER, and raises READY 100 cycles later. If BIAS_OK falls, it goes back to waiting for the bias with RAMP_EN low.
 
-## Ports
-
-| pin | kind | range | note |
-|---|---|---|---|
-| VIN | supply | 2.7 V to 3.6 V | |
-| GND | ground | | one substrate ground |
-| DVDD | supply | 1.08 V to 1.32 V | always-on logic rail |
-| VREF | analog input | 0.6 V | from 10 kOhm; draws at most 0.5 uA during the ramp and nothing once READY |
-| CLK | DVDD input | 1 MHz | |
-| PD | DVDD input, static | | 1 is power-down and resets the sequencer |
-| VOUT | analog output | 1.2 V | 1 uF external, ESR 10 mOhm to 100 mOhm |
-| READY | DVDD output | | rises 100 cycles after HANDOVER |
-
-Conditions of use:
-- PD must be 1 while DVDD ramps, because the sequencer has no power-on reset of its own.
-- PD must be 1 whenever VIN is below 2.7 V, including after a loss of VIN. BIAS_OK only says that the bias current flows, which happens well below the input range, so with PD low a slowly rising VIN can bring READY up before the output regulates.
+The real-number model (model/touna.sv, model/touna_analog.sv) wraps the sequencer's RTL with the analog part's equations, whose parameters the model bench takes from block simulations at each corner. The sequencer has a self-checking bench around the model and a reset test, both in Icarus (benches/logic/, note "Sequencer bench and reset test"), and goes through the stock OpenROAD flow (flow/, note "touna_seq through the stock OpenROAD flow").
 
 ## Results
 
@@ -99,25 +74,31 @@ The divider's mismatch is a little above its share, and the total keeps a wide m
 
 ## Commands
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, KLayout, make, a C++ compiler, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. The regulator's configuration ends SIGNOFF OPEN, with only the items of signoff/pending open, and the amplifier's ends SIGNOFF PASS.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME`, make, a C++ compiler, Python 3, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. The regulator's configuration ends SIGNOFF OPEN, with only the items of signoff/pending open, and the amplifier's ends SIGNOFF PASS.
 
 | command | what it does |
 |---|---|
 | `make wake` | builds the sequencer library and runs the whole-circuit wake-up at the typical corner, 100 uA, printing VOUT, the wake-up time and READY's margin |
 | `make gds` | draws the error amplifier's layout, build/gds/touna_ota.gds, from layout/touna_ota.py with KLayout and the kit's PCells |
 | `make layout-plot` | draws the layout again and writes its picture, doc/touna_ota_layout.png |
-| `make test` | draws the layout, runs `signoff run` on each configuration in signoff/, then prints the open items |
+| `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow |
+| `make plots` | installs matplotlib into build/venv from PyPI and writes the datasheet's curves, doc/touna_*.png, from `signoff sim` runs of plots/touna_plots.toml (about 3 minutes on 3 cores) |
+| `make unit` | runs the tests of the benches' own parsing and arithmetic (tests/test_*.py) |
+| `make test` | draws the layout, runs the unit tests, runs `signoff run` on each configuration in signoff/, then prints the open items |
 
-`make` alone builds the sequencer library, and stops with a message when PDK_ROOT, ngspice, Verilator, signoff or KLayout is missing.
+`make` alone builds the sequencer library, and stops with a message when PDK_ROOT, ngspice, Verilator, Icarus, signoff, KLayout, OpenROAD, Yosys or the flow scripts are missing. `.ci/run` installs make, a C++ compiler, KLayout and Icarus from Debian's packages when they are missing, and runs `make test`.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file |
-| benches/ | plain ngspice decks, one a bench |
+| benches/ | plain ngspice decks, one a bench; benches/model/ is the model bench, benches/logic/ the sequencer's bench and reset test |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number model of the macro |
+| flow/ | the sequencer's flow script, its configuration and constraints, and the reader of its reports |
 | layout/ | the error amplifier's layout script and the script that draws its picture |
-| tests/faults/ | planted faults that sign-off must catch |
+| plots/ | the decks and the script behind the datasheet's curves |
+| tests/ | unit tests, their inputs in tests/cases/, and in tests/faults/ the planted faults that sign-off must catch |
 | signoff/ | the locked limits, the project's configuration and its rows, and the pending list |
-| doc/ | the amplifier's derivation and layout, the design review table and the design failures |
+| doc/ | the datasheet, the amplifier's derivation and layout, the sequencer's bench and flow, the design review table and the design failures |

@@ -143,3 +143,32 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Seen: in the CI run (`make test`) every DC and small-signal bench of the regulator at tt stopped with "Transient op failed, timestep too small", and the quiescent bench, which starts its transient from the failed solve, gave 303.8 uA against at most 150 uA. slow and fast converged.
 - Cause: after HANDOVER the soft-start amplifier is idle, and its tail node T1 was left between the off tail copy, the off HANDOVER switch and the start-up branch. With that node floating, gmin and source stepping both failed in the whole regulator, though the soft-start alone converged. Removing the start-up device, or holding T1, TAIL or S1, each let the solve converge in hand-run decks.
 - Fix: XMTHOLD holds the start-up node S1 at VIN while HANDOVER is high, on the VIN side of the cell, away from VREF. Holding T1 instead converged too, but the soft-start bench at tt and fast, -40 C, then stopped at the HANDOVER edge on 'timestep too small' at VREF (second CI run). The quiescent bench at tt then gives 119.7 uA, and the loop, PSRR and noise benches at tt converge (`signoff sim signoff/touna.toml iq psrr loop noise --corner tt`).
+
+## Model bench took its output level from an unsettled operating point
+- Seen: the first model bench read ERR_PCT and IQ_UA from the idle-current deck. At slow, 2.7 V and 10 mA it gave -1.19% and 280 uA (`signoff sim signoff/touna.toml model --corner slow --at vdd=2.7 --at iload=0.01`).
+- Cause: Newton failed at that operating point, ngspice fell back to its short transient, and the deck's average from 20 us to 40 us still held the loop settling behind Rz and Cc.
+- Fix: the model bench's own level deck lets the fallback run for 2 ms, as the loop bench does. The same command then gives -0.05% and 88.3 uA.
+
+## Model's clock rose half a cycle late
+- Seen: in the model's wake bench BIAS_EN rose at 6.0 us and RAMP_EN at 16.0 us; the transistor bench gives 6.5 us and 16.5 us.
+- Cause: the bench's clock first rose at 1.0 us, not 0.5 us, so PD fell at 5 us exactly on a rising edge, a race whose winner depends on the simulator.
+- Fix: the clock rises at 0.5 us and every microsecond after, as in the transistor benches. The model's wake-up at tt went from 116.0 us to 116.5 us, against 118.2 us on transistors.
+
+## Model emptied the soft-start when the bias stopped
+- Seen: in a scratch copy of the sequencer bench, a VIN dip of 0.3 us between two clock edges let HANDOVER close with SS below 98% of VREF.
+- Cause: the first model cut discharged C_ss whenever the bias stopped. The sequencer never saw so short a loss, so it went on counting. In the circuit only the switch on RAMP_ENB discharges C_ss.
+- Fix: in the model a loss of the bias pauses the ramp and C_ss keeps its charge. The sequencer bench now holds two such dips and passes.
+
+## Model's load step had no dip
+- Seen: in a scratch bench of the first model cut, outside CI with the tt parameters, a load step of 100 uA to 10 mA left VOUT where it was.
+- Cause: the pass current took the load current directly and added only the charge that the crossover's time constant asked for, a feed-forward that the circuit does not have.
+- Fix: the pass current is the error times gm = 2 pi f_c C_out, plus its integral from a decade below f_c, with f_c following the pass current. In the same scratch bench, with the phase margin's lag poles added later, the step now dips 1.2 mV and overshoots 10.1 mV on the way back, against 5.5 mV and 5.1 mV on transistors (`make plots`). The model still lacks the Rz–Cc doublet's slow tail.
+
+## Circuit fault one does not move the model's wake-up past its row
+- Seen: no slip that we tried moves the model's wake-up at 2.7 V and 10 mA past 200 us while the benches can still read it. Each attempt is a patched copy run with `signoff sim signoff/touna.toml model` (or `wake`) at one corner:
+  - C_ss drawn twice as long (68 pF): 162.3 us in the model and 164.6 us on transistors at tt, from 116 us and 118.2 us.
+  - pass device drawn 4.5 um long instead of 0.45 um: its current at the buffer's full drive falls from 190.6 mA to 15.5 mA (tt) and 12.7 mA (slow), and the wake-up becomes 138.0 us and 196.8 us in the model, 150.5 us and 190.8 us on transistors.
+  - Rz drawn ten times as long: the loop at 10 mA has -23 deg of phase margin and oscillates, with 103 mA peaks of input current, but the limit cycle stays inside the 2% band, and the wake-up is 118.4 us on transistors at tt.
+  - BIAS_OK reference drawn 1 um long instead of 10 um: BIAS_OK never rises at tt, slow or fast, so nothing wakes up, the model bench stops at its bias deck, and signoff's faults check counts that as a crash rather than a catch.
+- Cause: HANDOVER comes at a count, 150 cycles after RAMP_EN, and ties SS to VREF wherever the ramp has got to. The loop then follows in about 3 us, so the wake-up stays near 166 us however slow the ramp is. Only a pass device starved to within a few milliamps of the load, or a stall, takes it further, and a stall leaves no figure.
+- Fix: none in the design, which this bound protects. The doubled capacitor and the BIAS_OK reference stay planted on model_wake as listed misses, and the doubled capacitor is planted a second time on the ramp row, which catches it. The model bench's pass deck now drives the pass device through the buffer, as the circuit does, since the attempt with the longer pass device showed that its current with the gate at ground (384 mA) was twice what the buffer can reach.

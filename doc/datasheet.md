@@ -1,0 +1,180 @@
+# TOUNA: 1.2 V low-noise linear regulator
+
+TOUNA is a linear regulator hard macro on IHP SG13G2 for the analog and clock rails of a power-management chip. It takes 2.7 V to 3.6 V, sets its output at twice a 0.6 V reference, and supplies 100 uA to 10 mA into an external 1 uF capacitor. Its error amplifier is a modified recycling folded cascode OTA of sg13_hv devices, drawn from the kit's device cells. A small sequencer on the 1.2 V logic rail wakes it with a soft start and raises READY.
+
+## Features
+
+- 18.8 uVrms of output noise from 10 Hz to 100 kHz at 10 mA (typical), 21.3 uVrms at most over the corners.
+- 62 dB of PSRR at 1 kHz and 10 mA, at 2.7 V input.
+- Output within -0.43% to +0.36% of 1.2 V over line, load and the three corners, at 3 sigma of mismatch, untrimmed.
+- Stable from 100 uA to 10 mA with 1 uF and 10 mOhm to 100 mOhm of ESR: at least 56.7 degrees of phase margin.
+- Wake-up to within 2% in 97 us to 142 us at 10 mA, with at most 23 mA drawn from VIN.
+- 115 uA of quiescent current; 0.3 uA at most in power-down.
+- A real-number SystemVerilog model for chip simulation, whose wake-up agrees with the transistors' within 2.1% at each corner.
+
+## Block diagram
+
+```
+ VREF ──10k──┬───────────────[HANDOVER switch]──┐
+             └─[VREF across rppd]─> ramp ─> SS ─┴─> INN ┐
+                                                        ├─ MRFC OTA ─> EAO ─[follower]─> PG ─[pass PMOS]─> VOUT ─┬─ 1 uF
+ FB ───────────────────────────────────────────────> INP┘      │                                                 ├─ R1 ∥ Cff
+                                                             Rz─Cc to VIN                                   FB ──┤
+                                                                                                                 └─ R2
+ CLK, PD ─> input stages ─> sequencer ─> BIAS_EN, RAMP_EN, HANDOVER ─> level shifters ─> VIN domain
+                                 ^   └──────> READY
+                                 └── BIAS_OK <── constant-gm bias ─> OTA, buffer and soft-start currents
+```
+
+The sequencer holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, and runs the soft-start for 150 cycles: a 0.2 uA copy of a current set by VREF across rppd charges C_ss from 0 V to VREF, and the amplifier makes VOUT follow 2 SS. HANDOVER then ties the amplifier's input to VREF, and READY rises 100 cycles later. If BIAS_OK falls, the sequencer returns to waiting for the bias with the soft-start discharged.
+
+## Pins
+
+| pin | kind | range | note |
+|---|---|---|---|
+| VIN | supply | 2.7 V to 3.6 V | |
+| GND | ground | | one substrate ground |
+| DVDD | supply | 1.08 V to 1.32 V | always-on logic rail: sequencer, input stages, level shifters' low side |
+| VREF | analog input | 0.6 V | from a source of 10 kOhm; draws at most 0.5 uA during the ramp and nothing once READY |
+| CLK | DVDD input | 1 MHz | |
+| PD | DVDD input, static | | 1 is power-down and resets the sequencer |
+| VOUT | analog output | 1.2 V | 1 uF external, ESR 10 mOhm to 100 mOhm |
+| READY | DVDD output | | rises 100 cycles after HANDOVER |
+
+## Conditions of use
+
+- PD must be 1 while DVDD ramps, because the sequencer has no power-on reset of its own.
+- PD must be 1 whenever VIN is below 2.7 V, including after a loss of VIN. BIAS_OK only says that the bias current flows, which happens from 0.8 V to 1.0 V of VIN (the model bench's bias runs), so with PD low a slowly rising VIN can bring READY up before the output regulates.
+- VREF comes from a source of about 10 kOhm. Its noise reaches the output doubled: a 10 kOhm source alone gives 8.1 uVrms of the 18.8 uVrms.
+
+## Recommended operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VIN | 2.7 | 3.3 | 3.6 | V |
+| DVDD | 1.08 | 1.2 | 1.32 | V |
+| VREF | | 0.6 | | V |
+| junction temperature | -40 | 27 | 125 | C |
+| load current | 0.1 | | 10 | mA |
+| output capacitor | | 1 | | uF |
+| capacitor ESR | 10 | | 100 | mOhm |
+| CLK frequency | | 1 | | MHz |
+
+## Electrical characteristics
+
+Every figure here is from the CI run of `make test`, which runs `signoff run signoff/touna.toml` in a fresh clone. Those benches simulate the amplifier's extracted layout (capacitance only) with the schematics of the other blocks, and the whole circuit runs with the sequencer co-simulated. Typical is the tt corner (3.3 V, 27 C). Minimum and maximum are taken over tt, slow (ss, 2.7 V, -40 C, worst-case passives) and fast (ff, 3.6 V, 125 C, best-case passives), and over the 30 mismatch samples where the row has them. A row's own supply or load overrides the corner's.
+
+| parameter | conditions | min | typ | max | unit |
+|---|---|---|---|---|---|
+| output voltage after wake-up | 100 uA | 1.1993 | 1.1993 | 1.1997 | V |
+| output error, 3 sigma about the mean | 2.7 V to 3.6 V, 100 uA to 10 mA, 30 samples a corner | -0.43 | | +0.36 | % |
+| output noise, 10 Hz to 100 kHz | 10 mA | 16.9 | 18.8 | 21.3 | uVrms |
+| output spot noise at 10 kHz | 10 mA | 51.3 | 56.7 | 64.2 | nV/rtHz |
+| PSRR at 1 kHz | 10 mA, 2.7 V | 62.1 | 62.6 | 62.7 | dB |
+| phase margin, least over load and ESR | 100 uA to 10 mA, 10 mOhm and 100 mOhm | 56.7 | 75.3 | | deg |
+| loop crossover | 100 uA, 10 mOhm | 15.6 | 29.4 | 45.4 | kHz |
+| loop crossover | 10 mA, 10 mOhm | 0.62 | 1.10 | 1.48 | MHz |
+| wake-up, PD falling to VOUT within 2% | 10 mA, 2.7 V | 97.4 | 118.2 | 142.1 | us |
+| soft-start ramp, 0 to 98% of VREF | -40 C and 125 C at each corner | 86.0 | 106.3 | 128.9 | us |
+| READY after VOUT is within 2% | 100 uA | 119.7 | 143.7 | 164.6 | us |
+| peak input current at wake-up | 10 mA, 2.7 V | 18.2 | 20.3 | 23.0 | mA |
+| VOUT step at HANDOVER | 10 mA, 2.7 V | 2.2 | 2.2 | 2.9 | mV |
+| VREF current during the ramp | -40 C and 125 C | 0.28 | | 0.35 | uA |
+| quiescent current, VIN current less load | 100 uA, tt only | | 114.9 | | uA |
+| power-down input current | fast, 3.6 V, 125 C | | | 0.30 | uA |
+| bias start-up, enable to 95% of its current | | 0.052 | 0.052 | 0.066 | us |
+
+Two figures come from other runs, both at tt only, with the same netlists:
+
+| parameter | conditions | value | unit | run |
+|---|---|---|---|---|
+| load step, undershoot and overshoot | 100 uA to 10 mA and back, 1 us edges, 3.3 V, 10 mOhm | -5.5, +5.1 | mV | `make plots`, bench plot_loadstep |
+| load step, settling to 0.1% | same | 70 | us | `make plots`, bench plot_loadstep |
+
+After a load step the output returns to within 1% at once and to within 0.1% in about 70 us. The slow tail is the doublet of Rz and Cc (300 kOhm, 150 pF, a zero at 3.5 kHz) below the crossover.
+
+## Typical curves
+
+All curves come from `make plots` (plots/plot.py), which runs the benches of plots/touna_plots.toml through `signoff sim` with the extracted amplifier and the schematics of the other blocks.
+
+![Output noise density at 10 mA, three corners](touna_noise.png)
+
+![PSRR against frequency at 10 mA and 2.7 V, three corners](touna_psrr.png)
+
+![Loop gain and phase at 100 uA, tt](touna_loop_100ua.png)
+
+![Loop gain and phase at 10 mA, tt](touna_loop_10ma.png)
+
+![Wake-up at 10 mA and 2.7 V, tt, with PD and READY](touna_wake.png)
+
+![Load step from 100 uA to 10 mA and back, tt](touna_loadstep.png)
+
+## Error amplifier layout
+
+![Layout of touna_ota](touna_ota_layout.png)
+
+The amplifier is drawn by layout/touna_ota.py from the kit's device cells. It is 128.2 um by 63.8 um, 8187 um² with its wells. The input pair is one common-centroid row with dummies, the mirrors are common-centroid, and the two inputs run equal-length and shielded. It is clean in the kit's DRC and matches its schematic in LVS; the regulator's benches simulate its extracted netlist. The other blocks are not drawn yet.
+
+## Sequencer
+
+The sequencer, rtl/touna_seq.sv, is synthesisable SystemVerilog. It goes through the stock OpenROAD flow on the sg13g2 standard cells (`make flow`), timed at the cells' slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate.
+
+| figure | value | from |
+|---|---|---|
+| setup slack, worst of slow and fast | 8.80 ns | CI run, bench flow |
+| hold slack, worst of slow and fast | 0.123 ns | CI run, bench flow |
+| routing violations | 0 | CI run, bench flow |
+| standard cells, of them flip-flops | 117, 18 | the flow's reports of the same run |
+| cell area, core | 1,818 um², 5,309 um² | the flow's reports of the same run |
+
+Its self-checking bench around the model (717 checks) and its reset test in Icarus both pass; doc/logic.md lists their cases.
+
+## Using the model
+
+model/touna.sv is a real-number model of the macro for chip simulation. Module `touna` has the macro's pins, analog pins as `real`, and two more: IOUT, the load current drawn from VOUT in amperes, which the chip's simulation computes (real nets carry no current), and IVIN, the input current. It instantiates the sequencer's RTL, so READY and the enables are the real logic.
+
+```
+iverilog -g2012 rtl/touna_seq.sv model/touna_analog.sv model/touna.sv your_bench.sv
+```
+
+It runs in time steps of 10 ns (STEP_NS). Each parameter has its unit in its name, and its default is the typical corner's:
+
+| parameter | meaning | tt | slow | fast |
+|---|---|---|---|---|
+| VIN_BIAS_OK_V | VIN above which the bias runs | 0.922 | 1.017 | 0.781 |
+| T_BIAS_US | BIAS_EN to BIAS_OK | 0.095 | 0.084 | 0.112 |
+| T_SS_START_US | RAMP_EN to the ramp's current | 2.26 | 2.84 | 1.44 |
+| I_RAMP_UA | ramp current into C_ss | 0.204 | 0.181 | 0.231 |
+| C_SS_PF | soft-start capacitance with its load | 34.2 | 37.5 | 30.8 |
+| F_C_LIGHT_KHZ | loop crossover at 100 uA | 28.6 | 45.4 | 15.3 |
+| F_C_HEAVY_KHZ | loop crossover at 10 mA | 1067 | 1479 | 592 |
+| PM_LIGHT_DEG | loop phase margin at 100 uA | 87.0 | 94.5 | 68.5 |
+| PM_HEAVY_DEG | loop phase margin at 10 mA | 75.8 | 56.7 | 95.0 |
+| ERR_PCT | untrimmed output error, 10 mA, 2.7 V | -0.02 | -0.05 | +0.03 |
+| IQ_UA | quiescent current at 10 mA, 2.7 V | 112.6 | 88.3 | 157.2 |
+| IPD_UA | power-down input current at 2.7 V | 0.0003 | 0.0002 | 0.27 |
+| I_PASS_MAX_MA | pass device current at the buffer's full drive, VOUT at 1.2 V | 190.6 | TBD | TBD |
+| R_PASS_OHM | pass device in dropout, at the buffer's full drive | 2.64 | TBD | TBD |
+
+The columns are the model bench's block simulations in the CI run, at 2.7 V and 10 mA, at each corner's temperature; set TEMP_C with them.
+
+Its equations:
+- BIAS_OK rises T_BIAS_US after BIAS_EN while VIN is above VIN_BIAS_OK_V, and falls at once when either goes.
+- While RAMP_EN is high and HANDOVER low, SS rises at I_RAMP_UA / C_SS_PF after T_SS_START_US, slowed by 1 - exp(-(VREF - SS)/U_T) as the ramp source's drain saturates near VREF. RAMP_EN low empties C_ss; a loss of the bias only pauses the ramp. HANDOVER sets SS to VREF.
+- The pass current is the error at FB times gm, plus its integral from a decade below the crossover f_c, passed through two equal lag poles. f_c is a power law between F_C_LIGHT_KHZ and F_C_HEAVY_KHZ in the pass current, and the phase margin is linear in its logarithm between PM_LIGHT_DEG and PM_HEAVY_DEG. The poles take the phase that the margin leaves at f_c, and gm = 2 pi f_c C_out makes up their loss of gain there; a margin above 84 degrees, the most that the integral path leaves, counts as 84 degrees. The current is limited to 0 and to the smaller of I_PASS_MAX_MA and (VIN - VOUT) / R_PASS_OHM. The target is 2 SS (1 + ERR_PCT/100).
+- C_out (C_OUT_UF) carries the pass current less IOUT.
+- IVIN is the pass current plus IQ_UA while BIAS_EN is high, or IPD_UA.
+
+Against the transistors, in the CI run, at 2.7 V and 10 mA with a resistor load:
+
+| corner | model wake-up | transistors | difference |
+|---|---|---|---|
+| tt | 116.3 us | 118.2 us | -1.6% |
+| slow | 139.2 us | 142.1 us | -2.0% |
+| fast | 96.9 us | 97.4 us | -0.5% |
+
+What the model leaves out:
+- noise, PSRR and any response to VIN other than the headroom limit and the bias threshold;
+- the Rz–Cc doublet: a load step of 100 uA to 10 mA and back with 1 us edges dips 1.2 mV and overshoots 10.1 mV in the model, against 5.5 mV and 5.1 mV on transistors, and the model has no 70 us tail (a scratch bench outside CI, tt parameters);
+- mismatch, and any change of its parameters with VIN, load or temperature beyond the crossover's load law; the parameters are those of one corner;
+- DVDD below 0.5 V, the current drawn from VREF, the level shifters' and input stages' delays, and VIN rising slowly with PD low.
