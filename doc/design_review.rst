@@ -63,7 +63,7 @@ Review of the plan
    * - VIN rising at 1 V/ms with PD low: BIAS_OK comes at about 1.5 V, and READY follows at about 1.7 V, long before the 2.4 V that 10 mA needs at the slow corner.
      - serious
      - Condition of use: PD must be 1 whenever VIN is below 2.7 V, including after a loss of VIN.
-     - The condition of use in the port table; listed as open (vin slow ramp), since nothing in the circuit checks VIN's level.
+     - The condition of use in the datasheet; listed as open (vin slow ramp), since nothing in the circuit checks VIN's level.
      - The bias cell alone at the slow corner with VIN rising at 1 V/ms, a deck run by hand outside CI: BIAS_OK rises at VIN = 0.97 V, so the case holds.
    * - A short power-down at light load leaves VOUT near 1.185 V; on restart EAO must slew down from VIN through Cc, and READY one cycle after HANDOVER can precede regulation.
      - serious

@@ -55,8 +55,19 @@ The figures are from the CI run (`make test`, which runs `signoff run` on signof
 | amplifier white input noise, same | 12.3 nV/rtHz | 13.5 nV/rtHz | 11.3 nV/rtHz | at most 15 nV/rtHz | ota_noise_white (project) |
 | amplifier input noise at 1 kHz, same | 84.6 nV/rtHz | 87.3 nV/rtHz | 82.0 nV/rtHz | at most 100 nV/rtHz | ota_noise_1k (project) |
 | amplifier area, drawn | 8187 um² | | | | |
+| real-number model's wake-up, 10 mA, 2.7 V, parameters from the model bench's block runs | 116.3 us | 139.2 us | 96.9 us | at most 200 us | model_wake |
+| model's wake-up against the transistors', same point | -1.6% | -2.0% | -0.5% | within 10% | model_wake_agreement |
+| sequencer bench around the model (typical parameters), failed checks of 717 | 0 | | | 0 | logic_bench |
+| reset test in Icarus, unknown outputs | 0 | | | 0 | logic_reset |
+| sequencer's worst setup slack, cells' slow and fast corners, 5% derate | 8.80 ns | | | at least 0 | flow_setup |
+| sequencer's worst hold slack, same | 0.123 ns | | | at least 0 | flow_hold |
+| sequencer's routing violations | 0 | | | 0 | flow_violations |
 
-The EAO window rows give the corner where each margin is least; at the other corners it is larger. Every other built row of both configurations is met at all three corners. signoff notes that several benches reach some of their operating points only through ngspice's transient fallback; the operating-point rows hold VOUT within 2% at each of them. The CI run took 20.2 minutes on 8 cores (123 CPU-minutes), building the sequencer library and the amplifier's GDS first.
+The EAO window rows give the corner where each margin is least; at the other corners it is larger. The sequencer's rows have no analog corner: its bench runs the model with its typical parameters, and the flow times the standard cells' own corners. Every other built row of both configurations is met at all three corners. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). signoff notes that several benches reach some of their operating points only through ngspice's transient fallback; the operating-point rows hold VOUT within 2% at each of them. The CI run took 27.1 minutes on 8 cores, building the sequencer library and the amplifier's GDS first; its planted faults took 11.7 of them. Its CPU time was not measured.
+
+Two items are open in signoff/pending:
+- Circuit fault one, which must move the model's wake-up past its row. HANDOVER comes at a count and bounds the wake-up near 166 us, so no slip that we tried gets past 200 us with a figure. C_ss drawn twice as long moves the model's wake-up to 163.1 us at tt (164.5 us on transistors), and a BIAS_OK that never rises stops the wake-up, which the faults check counts as a crash. Both stay planted as listed misses, and the attempts are in the design failures note.
+- VIN rising slowly with PD low, for which the condition of use in the datasheet stands in.
 
 ### Accuracy
 

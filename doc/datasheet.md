@@ -153,8 +153,8 @@ It runs in time steps of 10 ns (STEP_NS). Each parameter has its unit in its nam
 | ERR_PCT | untrimmed output error, 10 mA, 2.7 V | -0.02 | -0.05 | +0.03 |
 | IQ_UA | quiescent current at 10 mA, 2.7 V | 112.6 | 88.3 | 157.2 |
 | IPD_UA | power-down input current at 2.7 V | 0.0003 | 0.0002 | 0.27 |
-| I_PASS_MAX_MA | pass device current at the buffer's full drive, VOUT at 1.2 V | 190.6 | TBD | TBD |
-| R_PASS_OHM | pass device in dropout, at the buffer's full drive | 2.64 | TBD | TBD |
+| I_PASS_MAX_MA | pass device current at the buffer's full drive, VOUT at 1.2 V | 190.6 | 145.4 | 221.2 |
+| R_PASS_OHM | pass device in dropout, at the buffer's full drive | 2.64 | 2.93 | 2.58 |
 
 The columns are the model bench's block simulations in the CI run, at 2.7 V and 10 mA, at each corner's temperature; set TEMP_C with them.
 

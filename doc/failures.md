@@ -165,8 +165,8 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Fix: the pass current is the error times gm = 2 pi f_c C_out, plus its integral from a decade below f_c, with f_c following the pass current. In the same scratch bench, with the phase margin's lag poles added later, the step now dips 1.2 mV and overshoots 10.1 mV on the way back, against 5.5 mV and 5.1 mV on transistors (`make plots`). The model still lacks the Rz–Cc doublet's slow tail.
 
 ## Circuit fault one does not move the model's wake-up past its row
-- Seen: no slip that we tried moves the model's wake-up at 2.7 V and 10 mA past 200 us while the benches can still read it. Each attempt is a patched copy run with `signoff sim signoff/touna.toml model` (or `wake`) at one corner:
-  - C_ss drawn twice as long (68 pF): 162.3 us in the model and 164.6 us on transistors at tt, from 116 us and 118.2 us.
+- Seen: no slip that we tried moves the model's wake-up at 2.7 V and 10 mA past 200 us while the benches can still read it. Each attempt below other than the first is a patched copy run by hand with `signoff sim signoff/touna.toml model` (or `wake`) at one corner:
+  - C_ss drawn twice as long (68 pF): 163.1 us, 164.9 us and 161.9 us in the model at tt, slow and fast, and 164.5 us, 166.0 us and 163.1 us on transistors, from 116.3 us and 118.2 us at tt (the CI run's fault softstart_capacitor_wake).
   - pass device drawn 4.5 um long instead of 0.45 um: its current at the buffer's full drive falls from 190.6 mA to 15.5 mA (tt) and 12.7 mA (slow), and the wake-up becomes 138.0 us and 196.8 us in the model, 150.5 us and 190.8 us on transistors.
   - Rz drawn ten times as long: the loop at 10 mA has -23 deg of phase margin and oscillates, with 103 mA peaks of input current, but the limit cycle stays inside the 2% band, and the wake-up is 118.4 us on transistors at tt.
   - BIAS_OK reference drawn 1 um long instead of 10 um: BIAS_OK never rises at tt, slow or fast, so nothing wakes up, the model bench stops at its bias deck, and signoff's faults check counts that as a crash rather than a catch.

@@ -24,6 +24,8 @@ The sequencer touna_seq runs from RTL to a routed layout through the stock OpenR
 
 ## Results
 
+The table and the counts below are from the flow's reports of four runs of `signoff sim signoff/touna.toml flow`, which all gave the same figures. The CI run's bench `flow` gave the same worst slacks, 8.80 ns for setup and 0.123 ns for hold, and no routing violation.
+
 | corner | setup slack | hold slack |
 |---|---|---|
 | slow | 8.80 ns | 0.375 ns |
