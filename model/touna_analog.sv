@@ -48,7 +48,6 @@ module touna_analog #(
   real now;
   real vtarget;
   real ipass;
-  real ipass_headroom;
   real ipass_range;
   real fc;
   real gm;
@@ -56,6 +55,7 @@ module touna_analog #(
   real pm;
   real lag_rad;
   real tau_lag;
+  real lag_step;
   real icommand;
   real ilagged;
   real error;
@@ -126,8 +126,9 @@ module touna_analog #(
       icommand = iintegral + gm * error;
       if (icommand > ilimit) icommand = ilimit;
       if (icommand < 0.0) icommand = 0.0;
-      ilagged = ilagged + (icommand - ilagged) * (1.0 - $exp(-DT / (tau_lag + 1e-15)));
-      ipass = ipass + (ilagged - ipass) * (1.0 - $exp(-DT / (tau_lag + 1e-15)));
+      lag_step = 1.0 - $exp(-DT / (tau_lag + 1e-15));
+      ilagged = ilagged + (icommand - ilagged) * lag_step;
+      ipass = ipass + (ilagged - ipass) * lag_step;
     end else begin
       iintegral = 0.0;
       ilagged = 0.0;

@@ -204,7 +204,8 @@ def run_model(parameters, env, folder):
     command += [str(ROOT / source) for source in MODEL_SOURCES]
     for step in (command, ["vvp", "-n", build.name]):
         result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
-        (folder / "model.log").open("a").write(result.stdout + result.stderr)
+        with open(folder / "model.log", "a") as log:
+            log.write(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"model: {step[0]} exited with {result.returncode}")
     return wake_time_us(read_samples((folder / "wake_model.txt").read_text()))
