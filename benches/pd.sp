@@ -24,15 +24,23 @@ COUT vout cesr 1u
 RESR cesr 0 0.01
 RLOAD vout 0 12k
 
+* The load alone would take about 43 ms, five time constants, to empty the output, and the pass
+* device leaks most with the whole input across it, so the bench's own switch empties the output from 30 us.
+VDIS dis 0 pwl(0 0 30u 0 30.1u 1)
+SDIS vout 0 dis 0 discharge
+.model discharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
 .option method=gear reltol=1e-4
 .control
 tran 100n 220u
 meas tran vout_reg_v avg v(vout) from=10u to=20u
+meas tran vout_pd_max_v max v(vout) from=200u to=220u
 meas tran iin_avg avg i(VIN) from=200u to=220u
 meas tran vout_pd_v avg v(vout) from=200u to=220u
 let ipd_ua = -iin_avg*1e6
 echo "ipd_ua = $&ipd_ua"
 echo "vout_reg_v = $&vout_reg_v"
 echo "vout_pd_v = $&vout_pd_v"
+echo "vout_pd_max_v = $&vout_pd_max_v"
 .endc
 .end
