@@ -16,16 +16,15 @@ XBIAS vinb 0 dvdd en enb pbias nbias biasok touna_bias
 * wire
 CWP pbias vin 50f
 CWN nbias 0 50f
-* 16 PMOS units: one measured, the rest into a 1.2 V node
+* the regulator's 22 PMOS units (amplifier 14, follower 8): one measured, the rest into a 1.2 V node
 VDP dp 0 1.2
 VMP dp dpm 0
 XLP1 dpm pbias vin vin sg13_hv_pmos w=2u l=2u ng=1
-XLP2 dp pbias vin vin sg13_hv_pmos w=30u l=2u ng=15
-* 12 NMOS units: one measured, the rest from a 1.5 V node
+XLP2 dp pbias vin vin sg13_hv_pmos w=42u l=2u ng=21
+* the regulator's one NMOS unit, the amplifier's cascode bias, measured from a 1.5 V node
 VDN dn 0 1.5
 VMN dn dnm 0
 XLN1 dnm nbias 0 0 sg13_hv_nmos w=1u l=2u ng=1
-XLN2 dn nbias 0 0 sg13_hv_nmos w=11u l=2u ng=11
 * sequencer input
 XOK dvdd 0 biasok okbuf touna_inbuf
 .control
