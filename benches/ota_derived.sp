@@ -44,6 +44,10 @@ let s9 = 4.5e-3/sqrt(48)
 let vv = (gmna*sa)^2 + (gmpa*sa)^2 + (kr*gmpb*sb)^2 + (kl*gmnb*sb)^2 + (kr*gm3br*s3b)^2 + (kl*gm3bl*s3b)^2 + (kr*gm3cr*s3c)^2 + (kl*gm3cl*s3c)^2 + (gm3ar*s3a)^2 + (gm3al*s3a)^2 + (gm9*s9)^2 + (gm10*s9)^2
 let vos3 = 3*sqrt(vv)/gmd*1e3
 set vos_3sigma_derived_mv = $&vos3
+* supply current, from the devices on VIN
+let isupply = @n.x1.xtail.nsg13_hv_pmos[ids] + @n.x1.xm9.nsg13_hv_pmos[ids] + @n.x1.xm10.nsg13_hv_pmos[ids] + @n.x1.xlss.nsg13_hv_pmos[ids] + @n.x1.xcns.nsg13_hv_pmos[ids] + @n.x1.xcp.nsg13_hv_pmos[ids]
+let isupply_ua = isupply*1e6
+set isupply_derived_ua = $&isupply_ua
 let gmd_us = gmd*1e6
 let routd_m = routd/1e6
 set gm_eff_derived_us = $&gmd_us
@@ -52,7 +56,7 @@ set gain_db_mid_derived = $&gaind
 set vn_white_derived_nv = $&vnwd
 set follower_gain_derived = $&kf
 set pf_loop_gain_derived = $&tpf
-echo "isupply_derived_ua = 46.8"
+echo "isupply_derived_ua = $isupply_derived_ua"
 echo "gm_eff_derived_us = $gm_eff_derived_us"
 echo "rout_derived_mohm = $rout_derived_mohm"
 echo "gain_db_mid_derived = $gain_db_mid_derived"
