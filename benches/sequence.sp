@@ -8,8 +8,8 @@ vclk clk_src 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 vpd pd_src 0 pwl(0 {dvdd} 5u {dvdd} 5.005u 0 700u 0 700.005u {dvdd} 710u {dvdd} 710.005u 0)
 vok ok_src 0 pwl(0 0 20u 0 20.005u {dvdd} 300u {dvdd} 300.005u 0 320u 0 320.005u {dvdd}
 + 400u {dvdd} 400.005u 0 410u 0 410.005u {dvdd} 705u {dvdd} 705.005u 0)
-rclk clk_src clk 1k
-rpd pd_src pd 1k
+rclk clk_src clk 10k
+rpd pd_src pd 10k
 rok ok_src ok 1k
 cclk clk 0 50f $ wire
 cpd pd 0 50f $ wire
