@@ -85,7 +85,9 @@ The divider's mismatch is a little above its share, and the total keeps a wide m
 
 ## Commands
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME`, make, a C++ compiler, Python 3, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. The regulator's configuration ends SIGNOFF OPEN, with only the items of signoff/pending open, and the amplifier's ends SIGNOFF PASS.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Verilator, Icarus Verilog, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME`, make, a C++ compiler, Python 3, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and judges each figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
+
+For the drawn amplifier, signoff's DRC runs the kit's KLayout decks whole. Their rules include the latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-metal spacing rules (M1.e to M5.f, TM2.bR), which the specification also asks to be measured by a script of the project's own. The project writes no check that signoff makes, so no such script exists, and the kit's decks are the only measurement of those two rules. The log of `signoff run signoff/touna_ota.toml --only drc` lists LU.b, M1.e to M5.i and TM2.b and TM2.bR among the rules it ran, with no violation. The regulator's configuration ends SIGNOFF OPEN, with only the items of signoff/pending open, and the amplifier's ends SIGNOFF PASS.
 
 | command | what it does |
 |---|---|
