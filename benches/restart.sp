@@ -44,11 +44,11 @@ meas tran t_enable when v(pd)=half fall=2
 meas tran t_ready when v(ready)=half rise=2
 meas tran vout_restart_v find v(vout) at=t_enable
 
-* final output and the 2% band after the restart
+* final output, and the last time outside 2% of it or outside 1.176 V to 1.224 V
 meas tran vout_v avg v(vout) from=700u to=720u
 let low = 0.98*vout_v
 let high = 1.02*vout_v
-let outside = (v(vout) lt low) or (v(vout) gt high)
+let outside = (v(vout) lt low) or (v(vout) gt high) or (v(vout) lt 1.176) or (v(vout) gt 1.224)
 let t_regulated = vecmax(time*outside)
 let ready_margin_us = (t_ready - t_regulated)*1e6
 let t_settle_us = (t_regulated - t_enable)*1e6

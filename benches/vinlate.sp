@@ -38,12 +38,12 @@ RLOAD vout 0 {1.2/iload}
 tran 20n 660u
 let half = logic/2
 
-* READY against the 2% band
+* READY against the last time outside 2% of the final output or outside 1.176 V to 1.224 V
 meas tran t_ready when v(ready)=half rise=1
 meas tran vout_v avg v(vout) from=640u to=660u
 let low = 0.98*vout_v
 let high = 1.02*vout_v
-let outside = (v(vout) lt low) or (v(vout) gt high)
+let outside = (v(vout) lt low) or (v(vout) gt high) or (v(vout) lt 1.176) or (v(vout) gt 1.224)
 let t_regulated = vecmax(time*outside)
 let ready_margin_us = (t_ready - t_regulated)*1e6
 

@@ -44,11 +44,12 @@ meas tran t_ramp when v(xdut.ramp_en)=half rise=1
 meas tran t_handover when v(xdut.handover)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
 
-* final output and the 2% band
+* final output, and the last time outside 2% of it or outside 1.176 V to 1.224 V
+* an output that never enters the band is outside at the last point, so the wake-up runs to the end
 meas tran vout_v avg v(vout) from=290u to=300u
 let low = 0.98*vout_v
 let high = 1.02*vout_v
-let outside = (v(vout) lt low) or (v(vout) gt high)
+let outside = (v(vout) lt low) or (v(vout) gt high) or (v(vout) lt 1.176) or (v(vout) gt 1.224)
 let t_regulated = vecmax(time*outside)
 let t_wake_us = (t_regulated - t_enable)*1e6
 let ready_margin_us = (t_ready - t_regulated)*1e6

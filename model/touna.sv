@@ -2,23 +2,24 @@
 `timescale 1ns / 1ps
 
 module touna #(
-  parameter real TEMP_C          = 27.0,    // C
-  parameter real VIN_BIAS_OK_V   = 0.92,    // V
-  parameter real T_BIAS_US       = 0.095,   // us
-  parameter real T_SS_START_US   = 2.26,    // us
-  parameter real I_RAMP_UA       = 0.204,   // uA
-  parameter real C_SS_PF         = 34.2,    // pF
-  parameter real F_C_LIGHT_KHZ   = 28.6,    // kHz
-  parameter real F_C_HEAVY_KHZ   = 1067.0,  // kHz
-  parameter real PM_LIGHT_DEG    = 87.0,    // deg
-  parameter real PM_HEAVY_DEG    = 75.8,    // deg
-  parameter real ERR_PCT         = -0.02,   // %
-  parameter real IQ_UA           = 112.6,   // uA
-  parameter real IPD_UA          = 0.0003,  // uA
-  parameter real I_PASS_MAX_MA   = 190.6,   // mA
-  parameter real R_PASS_OHM      = 2.64,    // Ohm
-  parameter real C_OUT_UF        = 1.0,     // uF
-  parameter real STEP_NS         = 10.0     // ns
+  parameter real TEMP_C,          // C
+  parameter real VIN_BIAS_OK_V,   // V
+  parameter real T_BIAS_US,       // us
+  parameter bit  BIAS_OK_RISES,   // 0 or 1
+  parameter real T_SS_START_US,   // us
+  parameter real I_RAMP_UA,       // uA
+  parameter real C_SS_PF,         // pF
+  parameter real F_C_LIGHT_KHZ,   // kHz
+  parameter real F_C_HEAVY_KHZ,   // kHz
+  parameter real PM_LIGHT_DEG,    // deg
+  parameter real PM_HEAVY_DEG,    // deg
+  parameter real ERR_PCT,         // %
+  parameter real IQ_UA,           // uA
+  parameter real IPD_UA,          // uA
+  parameter real I_PASS_MAX_MA,   // mA
+  parameter real R_PASS_OHM,      // Ohm
+  parameter real C_OUT_UF,        // uF
+  parameter real STEP_NS          // ns
 ) (
   input  real  VIN,
   input  real  DVDD,
@@ -51,6 +52,7 @@ module touna #(
     .TEMP_C        (TEMP_C),
     .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
     .T_BIAS_US     (T_BIAS_US),
+    .BIAS_OK_RISES (BIAS_OK_RISES),
     .T_SS_START_US (T_SS_START_US),
     .I_RAMP_UA     (I_RAMP_UA),
     .C_SS_PF       (C_SS_PF),

@@ -2,23 +2,24 @@
 `timescale 1ns / 1ps
 
 module touna_analog #(
-  parameter real TEMP_C          = 27.0,    // C, sets the thermal voltage of the ramp source
-  parameter real VIN_BIAS_OK_V   = 0.92,    // V, input level above which the bias runs
-  parameter real T_BIAS_US       = 0.095,   // us, BIAS_EN to BIAS_OK
-  parameter real T_SS_START_US   = 2.26,    // us, RAMP_EN to the ramp current
-  parameter real I_RAMP_UA       = 0.204,   // uA, ramp current into C_ss
-  parameter real C_SS_PF         = 34.2,    // pF, soft-start capacitance with its load
-  parameter real F_C_LIGHT_KHZ   = 28.6,    // kHz, loop crossover at 100 uA
-  parameter real F_C_HEAVY_KHZ   = 1067.0,  // kHz, loop crossover at 10 mA
-  parameter real PM_LIGHT_DEG    = 87.0,    // deg, loop phase margin at 100 uA
-  parameter real PM_HEAVY_DEG    = 75.8,    // deg, loop phase margin at 10 mA
-  parameter real ERR_PCT         = -0.02,   // %, untrimmed output error
-  parameter real IQ_UA           = 112.6,   // uA, quiescent current while regulating
-  parameter real IPD_UA          = 0.0003,  // uA, input current in power-down
-  parameter real I_PASS_MAX_MA   = 190.6,   // mA, pass device current at the buffer's full drive
-  parameter real R_PASS_OHM      = 2.64,    // Ohm, pass device in dropout
-  parameter real C_OUT_UF        = 1.0,     // uF, external output capacitor
-  parameter real STEP_NS         = 10.0     // ns, time step of the model
+  parameter real TEMP_C,          // C, sets the thermal voltage of the ramp source
+  parameter real VIN_BIAS_OK_V,   // V, input level above which the bias runs
+  parameter real T_BIAS_US,       // us, BIAS_EN to BIAS_OK
+  parameter bit  BIAS_OK_RISES,   // 0 for a bias whose BIAS_OK never rises
+  parameter real T_SS_START_US,   // us, RAMP_EN to the ramp current
+  parameter real I_RAMP_UA,       // uA, ramp current into C_ss
+  parameter real C_SS_PF,         // pF, soft-start capacitance with its load
+  parameter real F_C_LIGHT_KHZ,   // kHz, loop crossover at 100 uA
+  parameter real F_C_HEAVY_KHZ,   // kHz, loop crossover at 10 mA
+  parameter real PM_LIGHT_DEG,    // deg, loop phase margin at 100 uA
+  parameter real PM_HEAVY_DEG,    // deg, loop phase margin at 10 mA
+  parameter real ERR_PCT,         // %, untrimmed output error
+  parameter real IQ_UA,           // uA, quiescent current while regulating
+  parameter real IPD_UA,          // uA, input current in power-down
+  parameter real I_PASS_MAX_MA,   // mA, pass device current at the buffer's full drive
+  parameter real R_PASS_OHM,      // Ohm, pass device in dropout
+  parameter real C_OUT_UF,        // uF, external output capacitor
+  parameter real STEP_NS          // ns, time step of the model
 ) (
   input  real  VIN,
   input  real  DVDD,
@@ -84,7 +85,7 @@ module touna_analog #(
     bias_running = BIAS_EN && (VIN >= VIN_BIAS_OK_V);
     if (!bias_running) bias_on_time = -1.0;
     else if (bias_on_time < 0.0) bias_on_time = now;
-    BIAS_OK = bias_running && (DVDD > 0.5) && (now - bias_on_time >= T_BIAS_US * 1e-6);
+    BIAS_OK = BIAS_OK_RISES && bias_running && (DVDD > 0.5) && (now - bias_on_time >= T_BIAS_US * 1e-6);
 
     // soft-start: C_ss charged by I_ramp, the source's drain saturating as SS nears VREF
     // only RAMP_EN discharges C_ss; without the bias the ramp current stops and SS holds

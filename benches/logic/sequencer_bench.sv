@@ -1,6 +1,26 @@
 `timescale 1ns / 1ps
 
-module sequencer_bench;
+// the model's parameters, from the model bench's block runs at the corner
+module sequencer_bench #(
+  parameter real TEMP_C,
+  parameter real VIN_BIAS_OK_V,
+  parameter real T_BIAS_US,
+  parameter bit  BIAS_OK_RISES,
+  parameter real T_SS_START_US,
+  parameter real I_RAMP_UA,
+  parameter real C_SS_PF,
+  parameter real F_C_LIGHT_KHZ,
+  parameter real F_C_HEAVY_KHZ,
+  parameter real PM_LIGHT_DEG,
+  parameter real PM_HEAVY_DEG,
+  parameter real ERR_PCT,
+  parameter real IQ_UA,
+  parameter real IPD_UA,
+  parameter real I_PASS_MAX_MA,
+  parameter real R_PASS_OHM,
+  parameter real C_OUT_UF,
+  parameter real STEP_NS
+);
 
   // clock and expected counts, in cycles
   localparam real PERIOD_NS = 1000.0;
@@ -56,8 +76,26 @@ module sequencer_bench;
   logic pd;
   logic ready;
 
-  // The model runs with its typical parameters, set from block simulations at tt.
-  touna regulator (
+  touna #(
+    .TEMP_C        (TEMP_C),
+    .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
+    .T_BIAS_US     (T_BIAS_US),
+    .BIAS_OK_RISES (BIAS_OK_RISES),
+    .T_SS_START_US (T_SS_START_US),
+    .I_RAMP_UA     (I_RAMP_UA),
+    .C_SS_PF       (C_SS_PF),
+    .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
+    .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
+    .PM_LIGHT_DEG  (PM_LIGHT_DEG),
+    .PM_HEAVY_DEG  (PM_HEAVY_DEG),
+    .ERR_PCT       (ERR_PCT),
+    .IQ_UA         (IQ_UA),
+    .IPD_UA        (IPD_UA),
+    .I_PASS_MAX_MA (I_PASS_MAX_MA),
+    .R_PASS_OHM    (R_PASS_OHM),
+    .C_OUT_UF      (C_OUT_UF),
+    .STEP_NS       (STEP_NS)
+  ) regulator (
     .VIN   (vin),
     .DVDD  (dvdd),
     .VREF  (vref),
@@ -274,7 +312,7 @@ module sequencer_bench;
     mark();
     if (from_pd) pd = 1'b0;
     else vin = vin_on;
-    wait_until(plan_from + 5.0 * PERIOD_NS);
+    wait_until(plan_from + 5.0 * PERIOD_NS + T_BIAS_US * 1000.0);
     if (from_pd) begin
       expect_rise(BIAS_EN, next_edge(plan_from) + (SYNC_STAGES - 1) * PERIOD_NS);
     end else begin
@@ -418,13 +456,13 @@ module sequencer_bench;
     finish();
   endtask
 
-  task automatic pd_in_state(input string name, input real t_from_release, input bit [3:0] expected,
+  task automatic pd_in_state(input string name, input real t_from_ramp, input bit [3:0] expected,
                              input real width);
     real t_pd;
     start(name);
     park(VIN_HIGH_V, LIGHT_A);
     begin_wake(1'b1);
-    t_pd = plan_from + t_from_release;
+    t_pd = plan_ramp + t_from_ramp;
     follow_wake(t_pd);
     raise_pd(t_pd, expected);
     release_pd(t_pd + width);
@@ -450,11 +488,15 @@ module sequencer_bench;
   endtask
 
   // VIN below the bias threshold between two clock edges, so the synchroniser never sees BIAS_OK fall
-  task automatic short_dip(input string name, input real t_from_release, input real width);
+  task automatic short_dip(input string name, input real t_from_ramp, input real width);
+    real t_dip;
     start(name);
     park(VIN_HIGH_V, LIGHT_A);
     begin_wake(1'b1);
-    wait_until(plan_from + t_from_release);
+    t_dip = plan_ramp + t_from_ramp;
+    check(!on_edge(t_dip) && t_dip + width + T_BIAS_US * 1000.0 < next_edge(t_dip),
+          "the dip and the bias's return do not fit between two clock edges");
+    wait_until(t_dip);
     vin = VIN_DIP_V;
     #(width);
     vin = VIN_HIGH_V;
@@ -464,8 +506,9 @@ module sequencer_bench;
     finish();
   endtask
 
-  // Times are from the release of PD, on whole microseconds; the clock rises half a cycle later.
-  // A plain wake-up has BIAS_EN at 1.5 us, RAMP_EN at 11.5 us, HANDOVER at 161.5 us and READY at 261.5 us.
+  // Cases start on whole microseconds, half a cycle from the rising edges. The moments of PD and of the short
+  // dips are from RAMP_EN's planned edge, which follows the model's BIAS_OK. While the bias takes less than a
+  // cycle, a plain wake-up has BIAS_EN at 1.5 us, RAMP_EN at 11.5 us, HANDOVER at 161.5 us and READY at 261.5 us.
   initial begin
     vin = VIN_HIGH_V;
     vin_on = VIN_HIGH_V;
@@ -481,10 +524,11 @@ module sequencer_bench;
     band_entry = 0.0;
     last_clock_edge = -1.0;
     mark();
-    $display("model: touna with its typical parameters, from block simulations at tt");
+    $display("model: touna with the parameters of the block runs at %.0f C: C_SS_PF %.4g, I_RAMP_UA %.4g, T_BIAS_US %.4g, BIAS_OK_RISES %0d",
+             TEMP_C, C_SS_PF, I_RAMP_UA, T_BIAS_US, BIAS_OK_RISES);
 
     start("bench");
-    check(VIN_DIP_V < regulator.analog.VIN_BIAS_OK_V, "the dip does not reach below the model's bias threshold");
+    check(VIN_DIP_V < VIN_BIAS_OK_V, "the dip does not reach below the model's bias threshold");
     finish();
 
     normal_wake("normal wake-up, 100 uA, 3.3 V", LIGHT_A, VIN_HIGH_V);
@@ -494,20 +538,20 @@ module sequencer_bench;
     bias_dropped("BIAS_OK dropped in ON before READY", RAMP_CYCLES + 40.0);
     bias_dropped("BIAS_OK dropped in ON after READY", RAMP_CYCLES + READY_DELAY + 30.0);
     pd_in_release();
-    pd_in_state("PD in BIAS", 9250.0, 4'b0001, 4750.0);
-    pd_in_state("PD in RAMP", 86250.0, 4'b0011, 4750.0);
-    pd_in_state("PD in ON before READY", 201250.0, 4'b0111, 4750.0);
-    pd_in_state("PD in ON after READY", 301250.0, 4'b1111, 4750.0);
-    pd_in_state("PD pulse of 0.2 us at the start of the ramp", 13250.0, 4'b0011, 200.0);
-    pd_in_state("PD pulse of 0.2 us in the middle of the ramp", 61250.0, 4'b0011, 200.0);
-    pd_in_state("PD pulse of 3 us late in the ramp", 151250.0, 4'b0011, 3000.0);
+    pd_in_state("PD in BIAS", -2250.0, 4'b0001, 4750.0);
+    pd_in_state("PD in RAMP", 74750.0, 4'b0011, 4750.0);
+    pd_in_state("PD in ON before READY", 189750.0, 4'b0111, 4750.0);
+    pd_in_state("PD in ON after READY", 289750.0, 4'b1111, 4750.0);
+    pd_in_state("PD pulse of 0.2 us at the start of the ramp", 1750.0, 4'b0011, 200.0);
+    pd_in_state("PD pulse of 0.2 us in the middle of the ramp", 49750.0, 4'b0011, 200.0);
+    pd_in_state("PD pulse of 3 us late in the ramp", 139750.0, 4'b0011, 3000.0);
     charged_restart("restart from a charged output, 100 uA, 3.3 V", LIGHT_A, VIN_HIGH_V, 9750.0);
     charged_restart("restart from a charged output, 10 mA, 2.7 V", HEAVY_A, VIN_LOW_V, 750.0);
-    short_dip("VIN dip of 0.3 us in the middle of the ramp", 81600.0, 300.0);
-    short_dip("VIN dip of 0.3 us late in the ramp", 151600.0, 300.0);
+    short_dip("VIN dip of 0.3 us in the middle of the ramp", 70100.0, 300.0);
+    short_dip("VIN dip of 0.3 us late in the ramp", 140100.0, 300.0);
 
     $display("least time from VOUT within 2%% to READY: %.1f us", least_margin / 1000.0);
-    $display("model: typical parameters; %0d checks, %0d failed", checks, failures);
+    $display("%0d checks, %0d failed", checks, failures);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -15,13 +15,13 @@ XBUF dvdd 0 enpad enbuf touna_inbuf
 XLS dvdd vin 0 enbuf en enb touna_levelshift
 XBIAS vin 0 dvdd en enb pbias nbias biasok touna_bias
 
-* wire and the bias loads, one PMOS and one NMOS unit
-CWP pbias vin 50f
-CWN nbias 0 50f
+* wire, as in touna_core, and the bias loads: 22 PMOS units (amplifier 14, buffer 8) and the amplifier's NMOS unit
+CWP pbias vin 60f
+CWN nbias 0 40f
 VDP dp 0 1.2
-XLP dp pbias vin vin sg13_hv_pmos w=32u l=2u ng=16
+XLP dp pbias vin vin sg13_hv_pmos w=44u l=2u ng=22
 VDN dn 0 1.5
-XLN dn nbias 0 0 sg13_hv_nmos w=12u l=2u ng=12
+XLN dn nbias 0 0 sg13_hv_nmos w=1u l=2u ng=1
 
 * sequencer input
 XOK dvdd 0 biasok okbuf touna_inbuf
@@ -31,13 +31,22 @@ set num_threads=1
 save v(vin) v(enpin) v(okbuf) v(dvdd)
 tran 2n 100u
 let vdh = v(dvdd)[0]/2
-meas tran t_ok_vin when v(okbuf)=$&vdh rise=1
-meas tran vin_bias_ok_v find v(vin) at=t_ok_vin
-meas tran t_en when v(enpin)=$&vdh rise=1 from=70u
-meas tran t_ok when v(okbuf)=$&vdh rise=1 from=70u
-meas tran t_off when v(okbuf)=$&vdh fall=1 from=55u
-let t_bias_us = (t_ok - t_en)*1e6
-let t_off_us = (t_off - 60u)*1e6
+let bias_ok_rose = vecmax(v(okbuf)) gt vdh
+if bias_ok_rose
+  meas tran t_ok_vin when v(okbuf)=$&vdh rise=1
+  meas tran vin_bias_ok_v find v(vin) at=t_ok_vin
+  meas tran t_en when v(enpin)=$&vdh rise=1 from=70u
+  meas tran t_ok when v(okbuf)=$&vdh rise=1 from=70u
+  meas tran t_off when v(okbuf)=$&vdh fall=1 from=55u
+  let t_bias_us = (t_ok - t_en)*1e6
+  let t_off_us = (t_off - 60u)*1e6
+else
+  * BIAS_OK never rose: it stayed low up to the highest VIN, and from the second enable to the end
+  let vin_bias_ok_v = vecmax(v(vin))
+  let t_bias_us = (vecmax(time) - 80u)*1e6
+  let t_off_us = 0
+end
+echo "bias_ok_rose = $&bias_ok_rose"
 echo "vin_bias_ok_v = $&vin_bias_ok_v"
 echo "t_bias_us = $&t_bias_us"
 echo "t_off_us = $&t_off_us"

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 # block decks: name, deck, figures it must print, load in A (None: the bench's)
 BLOCK_DECKS = [
-    ("bias", "benches/model/bias.sp", ["vin_bias_ok_v", "t_bias_us"], None),
+    ("bias", "benches/model/bias.sp", ["bias_ok_rose", "vin_bias_ok_v", "t_bias_us"], None),
     ("ramp", "benches/model/ramp.sp", ["vref_v", "slope_v_per_us", "t_start_us", "c_ss_pf", "t_ramp_us"], None),
     ("pass", "benches/model/pass.sp", ["i_pass_max_ma", "r_pass_ohm", "pg_v"], None),
     ("loop_heavy", "benches/loop.sp", ["fc_khz", "pm_deg", "vout_op_v"], 10e-3),
@@ -18,23 +18,39 @@ BLOCK_DECKS = [
     ("powerdown", "benches/pd.sp", ["ipd_ua"], None),
 ]
 WAKE_DECK = ("wake", "benches/wake.sp", ["t_wake_us", "vout_v"], None)
+# The sequencer's steps, and what the wake deck derives from them, never come in a wake-up that stalls.
+WAKE_MAY_FAIL = ["t_ramp", "t_handover", "t_ready", "t_ss98", "t_after", "t_ramp_us", "ready_margin_us",
+                 "vout_before_ramp", "vout_before_handover", "vout_after_handover", "vout_step_handover_mv",
+                 "vout_before_ramp_mv"]
 MODEL_SOURCES = ["rtl/touna_seq.sv", "model/touna_analog.sv", "model/touna.sv", "benches/model/wake_bench.sv"]
 
-# the wake benches' timing, in us
+# The model bench's point, at which the sequencer's bench takes its parameters too.
+MODEL_VDD_V = 2.7
+MODEL_ILOAD_A = 0.01
+
+# the wake benches' timing, in us, and the output band
 T_ENABLE_US = 5.0
+T_STOP_US = 300.0
 FINAL_FROM_US = 290.0
 FINAL_TO_US = 300.0
 BAND = 0.02
+BAND_LOW_V = 1.176
+BAND_HIGH_V = 1.224
+RAMP_SHARE = 0.98
 VREF_NOMINAL_V = 0.6
 ESR_OHM = 0.01
+
+# the model's own constants
+C_OUT_UF = 1.0
+STEP_NS = 10.0
 
 # "name = value", and ngspice's measure lines, which add "from= .. to= .."
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)((?:\s+\w+=\s*\S+)*)\s*$")
 SUBCIRCUIT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
 CELL_INCLUDE = re.compile(r"(?i)^\s*\.include\s+\$ROOT/cells/(\S+)\.spice\s*$")
 ROOT_INCLUDE = re.compile(r"(?i)^\s*\.include\s+\$ROOT/(\S+)\s*$")
-PARAM_LOAD = re.compile(r"(?i)^\s*\.param\s+iload\s*=")
-ERROR_LINE = re.compile(r"(?im)^\s*error\b.*$")
+ERROR_LINE = re.compile(r"(?i)^\s*error\b.*$")
+WORD = re.compile(r"\w+")
 
 
 class BenchError(Exception):
@@ -61,10 +77,11 @@ def read_figures(text, names):
     return found
 
 
-def check_log(text):
-    match = ERROR_LINE.search(text)
-    if match:
-        raise BenchError("ngspice: " + match.group(0).strip())
+def check_log(text, may_fail=()):
+    """Every ngspice error fails, but for one that names a vector the deck may leave unmeasured."""
+    for line in text.splitlines():
+        if ERROR_LINE.match(line) and not set(WORD.findall(line)) & set(may_fail):
+            raise BenchError("ngspice: " + line.strip())
 
 
 def prepare_deck(deck, netlist, header_path, netlist_path, folder, root=ROOT):
@@ -95,25 +112,54 @@ def ramp_current_ua(slope_v_per_us, c_ss_pf):
 
 
 def output_error_pct(vout_v, vref_v=VREF_NOMINAL_V):
+    if vref_v <= 0.0:
+        raise BenchError(f"VREF is {vref_v:g} V")
     return (vout_v / (2.0 * vref_v) - 1.0) * 100.0
 
 
-def wake_time_us(samples, t_enable_us=T_ENABLE_US, final_from_us=FINAL_FROM_US,
-                 final_to_us=FINAL_TO_US, band=BAND):
-    """Enable to the last sample outside the band around the final output, as the wake bench measures it."""
-    if len(samples) < 2:
-        raise BenchError("too few samples")
+def final_level(samples, final_from_us=FINAL_FROM_US, final_to_us=FINAL_TO_US):
+    """Average output over the final window, as the wake deck's vout_v."""
     window = [(t, v) for t, v in samples if final_from_us <= t <= final_to_us]
     if len(window) < 2:
         raise BenchError("no samples in the final window")
     area = sum((t1 - t0) * (v0 + v1) / 2.0 for (t0, v0), (t1, v1) in zip(window, window[1:]))
-    final = area / (window[-1][0] - window[0][0])
-    if final <= 0.0:
-        raise BenchError("no output at the end of the run")
-    outside = [t for t, v in samples if v < (1.0 - band) * final or v > (1.0 + band) * final]
-    if not outside:
+    return area / (window[-1][0] - window[0][0])
+
+
+def last_outside_us(samples, low, high):
+    outside = [t for t, v in samples if v < low or v > high]
+    return max(outside) if outside else None
+
+
+def wake_time_us(samples, t_enable_us=T_ENABLE_US, final_from_us=FINAL_FROM_US, final_to_us=FINAL_TO_US,
+                 band=BAND, band_low_v=BAND_LOW_V, band_high_v=BAND_HIGH_V):
+    """Enable to the last sample outside 2% of the final output or outside the output band, whichever is later.
+
+    An output that never enters the band is outside at the run's last sample, so the figure is the run's end
+    less the enable time."""
+    if len(samples) < 2:
+        raise BenchError("too few samples")
+    final = final_level(samples, final_from_us, final_to_us)
+    around_final = last_outside_us(samples, (1.0 - band) * final, (1.0 + band) * final)
+    in_band = last_outside_us(samples, band_low_v, band_high_v)
+    times = [t for t in (around_final, in_band) if t is not None]
+    if not times:
         raise BenchError("output never outside the band")
-    return max(outside) - t_enable_us
+    return max(times) - t_enable_us
+
+
+def ramp_time_us(samples, t_start_us=T_ENABLE_US, vref_v=VREF_NOMINAL_V, share=RAMP_SHARE):
+    """RAMP_EN to the soft-start's first crossing of 98% of VREF, or to the run's end when it never gets there."""
+    level = share * vref_v
+    if not samples or samples[0][0] > t_start_us or samples[-1][0] <= t_start_us:
+        raise BenchError("ramp samples do not span RAMP_EN")
+    after = [(t, v) for t, v in samples if t >= t_start_us]
+    if after[0][1] >= level:
+        raise BenchError("soft-start above 98% of VREF at RAMP_EN")
+    for (t0, v0), (t1, v1) in zip(after, after[1:]):
+        if v1 >= level:
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0) - t_start_us
+    return after[-1][0] - t_start_us
 
 
 def agreement_pct(model_us, transistor_us):
@@ -123,58 +169,92 @@ def agreement_pct(model_us, transistor_us):
 
 
 def read_samples(text):
+    """The model's samples as (time, VOUT) and (time, the lone ramp's SS), times rising."""
     lines = text.splitlines()
-    if not lines or lines[0].split() != ["time_us", "vout_v", "ready", "pd"]:
+    if not lines or lines[0].split() != ["time_us", "vout_v", "ready", "pd", "ramp_ss_v"]:
         raise BenchError("model samples: unexpected header")
-    samples = []
+    vout = []
+    ramp = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != 4:
+        if len(fields) != 5:
             raise BenchError(f"model samples, line {number}: '{line}'")
         try:
-            samples.append((float(fields[0]), float(fields[1])))
+            t, v, ss = float(fields[0]), float(fields[1]), float(fields[4])
         except ValueError:
             raise BenchError(f"model samples, line {number}: '{line}'")
-    return samples
+        if not all(math.isfinite(x) for x in (t, v, ss)):
+            raise BenchError(f"model samples, line {number}: '{line}'")
+        if vout and t <= vout[-1][0]:
+            raise BenchError(f"model samples, line {number}: time does not rise")
+        vout.append((t, v))
+        ramp.append((t, ss))
+    return vout, ramp
+
+
+def bias_ok_rises(figure):
+    if figure not in (0.0, 1.0):
+        raise BenchError(f"bias_ok_rose is {figure:g}, not 0 or 1")
+    return int(figure)
+
+
+def ramp_start_us(figure):
+    if figure < 0.0:
+        raise BenchError(f"the ramp starts {figure:g} us before RAMP_EN")
+    return figure
 
 
 def model_parameters(figures, temp_c):
-    ramp = figures["ramp"]
+    """The model's parameters, in the order of its parameter list, from the block decks' figures."""
+    def figure(deck, name):
+        try:
+            return figures[deck][name]
+        except KeyError:
+            raise BenchError(f"no figure {name} from the {deck} deck")
+
     return {
         "TEMP_C": temp_c,
-        "VIN_BIAS_OK_V": figures["bias"]["vin_bias_ok_v"],
-        "T_BIAS_US": figures["bias"]["t_bias_us"],
-        "T_SS_START_US": max(ramp["t_start_us"], 0.0),
-        "I_RAMP_UA": ramp_current_ua(ramp["slope_v_per_us"], ramp["c_ss_pf"]),
-        "C_SS_PF": ramp["c_ss_pf"],
-        "F_C_LIGHT_KHZ": figures["loop_light"]["fc_khz"],
-        "F_C_HEAVY_KHZ": figures["loop_heavy"]["fc_khz"],
-        "PM_LIGHT_DEG": figures["loop_light"]["pm_deg"],
-        "PM_HEAVY_DEG": figures["loop_heavy"]["pm_deg"],
-        "ERR_PCT": output_error_pct(figures["level"]["vout_v"], figures["level"]["vref_v"]),
-        "IQ_UA": figures["level"]["iq_ua"],
-        "IPD_UA": figures["powerdown"]["ipd_ua"],
-        "I_PASS_MAX_MA": figures["pass"]["i_pass_max_ma"],
-        "R_PASS_OHM": figures["pass"]["r_pass_ohm"],
+        "VIN_BIAS_OK_V": figure("bias", "vin_bias_ok_v"),
+        "T_BIAS_US": figure("bias", "t_bias_us"),
+        "BIAS_OK_RISES": bias_ok_rises(figure("bias", "bias_ok_rose")),
+        "T_SS_START_US": ramp_start_us(figure("ramp", "t_start_us")),
+        "I_RAMP_UA": ramp_current_ua(figure("ramp", "slope_v_per_us"), figure("ramp", "c_ss_pf")),
+        "C_SS_PF": figure("ramp", "c_ss_pf"),
+        "F_C_LIGHT_KHZ": figure("loop_light", "fc_khz"),
+        "F_C_HEAVY_KHZ": figure("loop_heavy", "fc_khz"),
+        "PM_LIGHT_DEG": figure("loop_light", "pm_deg"),
+        "PM_HEAVY_DEG": figure("loop_heavy", "pm_deg"),
+        "ERR_PCT": output_error_pct(figure("level", "vout_v"), figure("level", "vref_v")),
+        "IQ_UA": figure("level", "iq_ua"),
+        "IPD_UA": figure("powerdown", "ipd_ua"),
+        "I_PASS_MAX_MA": figure("pass", "i_pass_max_ma"),
+        "R_PASS_OHM": figure("pass", "r_pass_ohm"),
+        "C_OUT_UF": C_OUT_UF,
+        "STEP_NS": STEP_NS,
     }
 
 
-def header_with_load(header, load):
+def header_with(header, name, value):
+    """The header with its one .param line of that name set to the value, or with such a line added."""
+    pattern = re.compile(rf"(?i)^\s*\.param\s+{name}\s*=")
     lines = header.splitlines()
-    loads = [number for number, line in enumerate(lines) if PARAM_LOAD.match(line)]
-    if len(loads) != 1:
-        raise BenchError("header: no single .param iload line")
-    lines[loads[0]] = f".param iload={load}"
+    found = [number for number, line in enumerate(lines) if pattern.match(line)]
+    if len(found) > 1:
+        raise BenchError(f"header: {len(found)} .param {name} lines")
+    if found:
+        lines[found[0]] = f".param {name}={value}"
+    else:
+        lines.append(f".param {name}={value}")
     return "\n".join(lines) + "\n"
 
 
-def run_deck(name, deck_path, names, load, netlist, env, folder):
-    header = Path(env["SIGNOFF_HEADER"])
+def run_deck(name, deck_path, names, load, netlist, header, netlist_path, folder, may_fail=()):
     if load is not None:
-        header = folder / f"{name}.header.spice"
-        header.write_text(header_with_load(Path(env["SIGNOFF_HEADER"]).read_text(), load))
+        loaded = folder / f"{name}.header.spice"
+        loaded.write_text(header_with(header.read_text(), "iload", load))
+        header = loaded
     # ngspice finds no file behind a path with a double slash
-    deck = prepare_deck((ROOT / deck_path).read_text(), netlist, header, Path(env["SIGNOFF_NETLIST"]), folder)
+    deck = prepare_deck((ROOT / deck_path).read_text(), netlist, header, netlist_path, folder)
     # the loop bench's ESR
     deck = deck.replace("\n", f"\n.param esr={ESR_OHM}\n", 1)
     run = folder / f"{name}.sp"
@@ -187,19 +267,47 @@ def run_deck(name, deck_path, names, load, netlist, env, folder):
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}")
     try:
-        check_log(text)
+        check_log(text, may_fail)
         return read_figures(text, names)
     except BenchError as error:
         raise BenchError(f"{name}: {error}")
 
 
-def run_model(parameters, env, folder):
-    build = folder / "wake_model.vvp"
-    command = ["iverilog", "-g2012", "-o", str(build)]
-    command += ["-P", f"wake_bench.VIN_V={float(env['SIGNOFF_VDD'])}",
-                "-P", f"wake_bench.DVDD_V={float(env['SIGNOFF_DVDD'])}",
-                "-P", f"wake_bench.ILOAD_A={float(env['SIGNOFF_ILOAD'])}"]
+def block_parameters(header, env, folder):
+    """The block decks at the corner, and the model's parameters from their figures."""
+    netlist_path = Path(env["SIGNOFF_NETLIST"])
+    netlist = netlist_path.read_text()
+    figures = {}
+    for name, deck, names, load in BLOCK_DECKS:
+        figures[name] = run_deck(name, deck, names, load, netlist, header, netlist_path, folder)
+    parameters = model_parameters(figures, float(env["SIGNOFF_TEMP"]))
+    write_parameters(parameters, folder / "parameters.txt")
+    return parameters
+
+
+def write_parameters(parameters, path):
+    with open(path, "w") as out:
+        for key, value in parameters.items():
+            out.write(f"{key} = {value:.6g}\n")
+
+
+def print_parameters(parameters):
     for key, value in parameters.items():
+        print(f"{key.lower()} = {value:.6g}")
+
+
+def run_model(parameters, env, folder):
+    """The model's wake-up, its final output and its lone ramp."""
+    build = folder / "wake_model.vvp"
+    bench = {
+        "VIN_V": float(env["SIGNOFF_VDD"]),
+        "DVDD_V": float(env["SIGNOFF_DVDD"]),
+        "ILOAD_A": float(env["SIGNOFF_ILOAD"]),
+        "T_ENABLE_US": T_ENABLE_US,
+        "T_STOP_US": T_STOP_US,
+    }
+    command = ["iverilog", "-g2012", "-s", "wake_bench", "-o", str(build)]
+    for key, value in {**bench, **parameters}.items():
         command += ["-P", f"wake_bench.{key}={value:.6g}"]
     command += [str(ROOT / source) for source in MODEL_SOURCES]
     for step in (command, ["vvp", "-n", build.name]):
@@ -208,47 +316,64 @@ def run_model(parameters, env, folder):
             log.write(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"model: {step[0]} exited with {result.returncode}")
-    return wake_time_us(read_samples((folder / "wake_model.txt").read_text()))
+    vout, ramp = read_samples((folder / "wake_model.txt").read_text())
+    return wake_time_us(vout), final_level(vout), ramp_time_us(ramp)
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_DVDD",
-             "SIGNOFF_ILOAD", "SIGNOFF_TEMP"]
+def environment(names):
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not set: " + ", ".join(missing))
     return {name: os.environ[name] for name in names}
 
 
-def main():
-    env = environment()
+def model_bench():
+    env = environment(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_DVDD",
+                       "SIGNOFF_ILOAD", "SIGNOFF_TEMP"])
     folder = Path(env["SIGNOFF_DIR"])
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-
-    # block simulations
-    figures = {}
-    for name, deck, names, load in BLOCK_DECKS:
-        figures[name] = run_deck(name, deck, names, load, netlist, env, folder)
-    parameters = model_parameters(figures, float(env["SIGNOFF_TEMP"]))
-    with open(folder / "parameters.txt", "w") as out:
-        for key, value in parameters.items():
-            out.write(f"{key} = {value:.6g}\n")
+    header = Path(env["SIGNOFF_HEADER"])
+    parameters = block_parameters(header, env, folder)
 
     # model and transistors at the same point
-    model_us = run_model(parameters, env, folder)
+    model_us, model_vout_v, model_ramp_us = run_model(parameters, env, folder)
     name, deck, names, load = WAKE_DECK
-    transistor_us = run_deck(name, deck, names, load, netlist, env, folder)["t_wake_us"]
+    netlist_path = Path(env["SIGNOFF_NETLIST"])
+    transistors = run_deck(name, deck, names, load, netlist_path.read_text(), header, netlist_path, folder,
+                           WAKE_MAY_FAIL)
 
-    for key, value in parameters.items():
-        print(f"{key.lower()} = {value:.6g}")
-    print(f"transistor_wake_us = {transistor_us:.6g}")
+    print_parameters(parameters)
+    print(f"transistor_wake_us = {transistors['t_wake_us']:.6g}")
+    print(f"transistor_vout_v = {transistors['vout_v']:.6g}")
     print(f"wake_us = {model_us:.6g}")
-    print(f"wake_err_pct = {agreement_pct(model_us, transistor_us):.6g}")
+    print(f"vout_v = {model_vout_v:.6g}")
+    print(f"ramp_time_us = {model_ramp_us:.6g}")
+    print(f"wake_err_pct = {agreement_pct(model_us, transistors['t_wake_us']):.6g}")
+
+
+def parameters_at_model_point(path):
+    """The block decks at the corner and at the model bench's point; the parameters go to the file named."""
+    env = environment(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"])
+    folder = Path(env["SIGNOFF_DIR"])
+    header = folder / "model_point.header.spice"
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    header.write_text(header_with(header_with(text, "vdd", MODEL_VDD_V), "iload", MODEL_ILOAD_A))
+    parameters = block_parameters(header, env, folder)
+    write_parameters(parameters, path)
+    print_parameters(parameters)
+
+
+def main(arguments):
+    if not arguments:
+        model_bench()
+    elif len(arguments) == 2 and arguments[0] == "parameters":
+        parameters_at_model_point(Path(arguments[1]))
+    else:
+        raise BenchError("usage: model_bench.py [parameters FILE]")
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, OSError) as error:
+        main(sys.argv[1:])
+    except (BenchError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,26 +1,30 @@
-// Wake-up of the real-number model as the transistor wake bench runs it: PD falls at 5 us, resistor load.
+// Wake-up of the real-number model as the transistor wake bench runs it, and the model's soft-start ramp alone.
 `timescale 1ns / 1ps
 
 module wake_bench #(
-  parameter real VIN_V           = 2.7,
-  parameter real DVDD_V          = 1.2,
-  parameter real ILOAD_A         = 0.01,    // load at 1.2 V, as a resistor
-  parameter real T_STOP_US       = 300.0,
-  parameter real TEMP_C          = 27.0,
-  parameter real VIN_BIAS_OK_V   = 0.92,
-  parameter real T_BIAS_US       = 0.095,
-  parameter real T_SS_START_US   = 2.26,
-  parameter real I_RAMP_UA       = 0.204,
-  parameter real C_SS_PF         = 34.2,
-  parameter real F_C_LIGHT_KHZ   = 28.6,
-  parameter real F_C_HEAVY_KHZ   = 1067.0,
-  parameter real PM_LIGHT_DEG    = 87.0,
-  parameter real PM_HEAVY_DEG    = 75.8,
-  parameter real ERR_PCT         = -0.02,
-  parameter real IQ_UA           = 112.6,
-  parameter real IPD_UA          = 0.0003,
-  parameter real I_PASS_MAX_MA   = 190.6,
-  parameter real R_PASS_OHM      = 2.64
+  parameter real VIN_V,
+  parameter real DVDD_V,
+  parameter real ILOAD_A,         // load at 1.2 V, as a resistor
+  parameter real T_ENABLE_US,     // PD falls, and the lone ramp's RAMP_EN rises
+  parameter real T_STOP_US,
+  parameter real TEMP_C,
+  parameter real VIN_BIAS_OK_V,
+  parameter real T_BIAS_US,
+  parameter bit  BIAS_OK_RISES,
+  parameter real T_SS_START_US,
+  parameter real I_RAMP_UA,
+  parameter real C_SS_PF,
+  parameter real F_C_LIGHT_KHZ,
+  parameter real F_C_HEAVY_KHZ,
+  parameter real PM_LIGHT_DEG,
+  parameter real PM_HEAVY_DEG,
+  parameter real ERR_PCT,
+  parameter real IQ_UA,
+  parameter real IPD_UA,
+  parameter real I_PASS_MAX_MA,
+  parameter real R_PASS_OHM,
+  parameter real C_OUT_UF,
+  parameter real STEP_NS
 );
 
   real vin;
@@ -34,10 +38,18 @@ module wake_bench #(
   logic ready;
   integer samples;
 
+  // the lone ramp: RAMP_EN high and HANDOVER low, as the transistor ramp deck runs the soft-start
+  logic ramp_en;
+  logic ramp_bias_ok;
+  real ramp_vout;
+  real ramp_ivin;
+  real ramp_ss;
+
   touna #(
     .TEMP_C        (TEMP_C),
     .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
     .T_BIAS_US     (T_BIAS_US),
+    .BIAS_OK_RISES (BIAS_OK_RISES),
     .T_SS_START_US (T_SS_START_US),
     .I_RAMP_UA     (I_RAMP_UA),
     .C_SS_PF       (C_SS_PF),
@@ -49,7 +61,9 @@ module wake_bench #(
     .IQ_UA         (IQ_UA),
     .IPD_UA        (IPD_UA),
     .I_PASS_MAX_MA (I_PASS_MAX_MA),
-    .R_PASS_OHM    (R_PASS_OHM)
+    .R_PASS_OHM    (R_PASS_OHM),
+    .C_OUT_UF      (C_OUT_UF),
+    .STEP_NS       (STEP_NS)
   ) regulator (
     .VIN   (vin),
     .DVDD  (dvdd),
@@ -60,6 +74,39 @@ module wake_bench #(
     .READY (ready),
     .IOUT  (iout),
     .IVIN  (ivin)
+  );
+
+  touna_analog #(
+    .TEMP_C        (TEMP_C),
+    .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
+    .T_BIAS_US     (T_BIAS_US),
+    .BIAS_OK_RISES (BIAS_OK_RISES),
+    .T_SS_START_US (T_SS_START_US),
+    .I_RAMP_UA     (I_RAMP_UA),
+    .C_SS_PF       (C_SS_PF),
+    .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
+    .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
+    .PM_LIGHT_DEG  (PM_LIGHT_DEG),
+    .PM_HEAVY_DEG  (PM_HEAVY_DEG),
+    .ERR_PCT       (ERR_PCT),
+    .IQ_UA         (IQ_UA),
+    .IPD_UA        (IPD_UA),
+    .I_PASS_MAX_MA (I_PASS_MAX_MA),
+    .R_PASS_OHM    (R_PASS_OHM),
+    .C_OUT_UF      (C_OUT_UF),
+    .STEP_NS       (STEP_NS)
+  ) ramp (
+    .VIN      (vin),
+    .DVDD     (dvdd),
+    .VREF     (vref),
+    .IOUT     (0.0),
+    .BIAS_EN  (1'b1),
+    .RAMP_EN  (ramp_en),
+    .HANDOVER (1'b0),
+    .BIAS_OK  (ramp_bias_ok),
+    .VOUT     (ramp_vout),
+    .IVIN     (ramp_ivin),
+    .SS       (ramp_ss)
   );
 
   // clock of 1 MHz, first rising edge at 0.5 us
@@ -78,16 +125,19 @@ module wake_bench #(
     vref = 0.6;
     iout = 0.0;
     pd = 1'b1;
+    ramp_en = 1'b0;
     samples = $fopen("wake_model.txt", "w");
     if (samples == 0) $fatal(1, "cannot write wake_model.txt");
-    $fdisplay(samples, "time_us vout_v ready pd");
-    #5000 pd = 1'b0;
+    $fdisplay(samples, "time_us vout_v ready pd ramp_ss_v");
+    #(T_ENABLE_US * 1000.0);
+    pd = 1'b0;
+    ramp_en = 1'b1;
   end
 
   // samples every 20 ns, as the transistor bench's step
   initial begin
     forever begin
-      #20 $fdisplay(samples, "%.4f %.6f %0d %0d", $realtime / 1000.0, vout, ready, pd);
+      #20 $fdisplay(samples, "%.4f %.6f %0d %0d %.6f", $realtime / 1000.0, vout, ready, pd, ramp_ss);
       if ($realtime >= T_STOP_US * 1000.0) begin
         $fclose(samples);
         $finish;
