@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// the model's parameters, from the model bench's block runs at the corner
 module sequencer_bench #(
+  // the model's parameters, from the model bench's block runs at the corner
   parameter real TEMP_C,
   parameter real VIN_BIAS_OK_V,
   parameter real T_BIAS_US,
@@ -524,7 +524,7 @@ module sequencer_bench #(
     band_entry = 0.0;
     last_clock_edge = -1.0;
     mark();
-    $display("model: touna with the parameters of the block runs at %.0f C: C_SS_PF %.4g, I_RAMP_UA %.4g, T_BIAS_US %.4g, BIAS_OK_RISES %0d",
+    $display("model: block runs at %.0f C, C_SS_PF %.4g, I_RAMP_UA %.4g, T_BIAS_US %.4g, BIAS_OK_RISES %0d",
              TEMP_C, C_SS_PF, I_RAMP_UA, T_BIAS_US, BIAS_OK_RISES);
 
     start("bench");

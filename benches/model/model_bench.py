@@ -317,6 +317,8 @@ def run_model(parameters, env, folder):
         if result.returncode != 0:
             raise BenchError(f"model: {step[0]} exited with {result.returncode}")
     vout, ramp = read_samples((folder / "wake_model.txt").read_text())
+    if not vout or vout[-1][0] < T_STOP_US:
+        raise BenchError("model samples end before the run's end")
     return wake_time_us(vout), final_level(vout), ramp_time_us(ramp)
 
 

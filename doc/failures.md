@@ -172,3 +172,28 @@ Each entry is a failure we met while building the regulator, with its cause and 
   - BIAS_OK reference drawn 1 um long instead of 10 um: BIAS_OK never rises at tt, slow or fast, so nothing wakes up, the model bench stops at its bias deck, and signoff's faults check counts that as a crash rather than a catch.
 - Cause: HANDOVER comes at a count, 150 cycles after RAMP_EN, and ties SS to VREF wherever the ramp has got to. The loop then follows in about 3 us, so the wake-up stays near 166 us however slow the ramp is. Only a pass device starved to within a few milliamps of the load, or a stall, takes it further, and a stall leaves no figure.
 - Fix: none in the design, which this bound protects. The doubled capacitor and the BIAS_OK reference stay planted on model_wake as listed misses, and the doubled capacitor is planted a second time on the ramp row, which catches it. The model bench's pass deck now drives the pass device through the buffer, as the circuit does, since the attempt with the longer pass device showed that its current with the gate at ground (384 mA) was twice what the buffer can reach.
+
+## Model's wake-up passed at a wrong output level
+- Seen: in review, the model bench read 116.58 us with ERR_PCT = -5, the model settling at 1.140 V, and 116.48 us with ERR_PCT = -75 (0.300 V); both passed model_wake and model_wake_agreement. The transistor wake deck with the BIAS_OK reference fault printed t_wake_us = 225.94 around a final level of 30 nV.
+- Cause: both benches drew their 2% band around the run's own final average, so an output that settled anywhere, even at nothing, counted as settled.
+- Fix: the model bench and the wake, restart and late-VIN decks time to the last sample outside 2% of the final output or outside 1.176 V to 1.224 V, whichever is later; an output that never enters the band is outside at the run's last point, so its figure is the run's end less the enable time. The model's final output has its own row, model_final_level. In a scratch Icarus run of the model bench's own code with the tt parameters, ERR_PCT = -5 now gives 295.00 us at 1.1400 V and ERR_PCT = -75 gives 295.00 us at 0.3000 V, against 116.40 us at 1.1997 V for the block runs' -0.02.
+
+## BIAS_OK that never rose stopped the model bench
+- Seen: with the BIAS_OK reference drawn 1 um long, the bias deck's measure found no crossing and the model bench stopped, which signoff's faults check counts as a crash (review, and the earlier note on circuit fault one).
+- Cause: the deck measured the crossing unconditionally, and the model had no way to withhold BIAS_OK.
+- Fix: the bias deck prints bias_ok_rose, and where BIAS_OK never rose it prints the highest VIN of its run and the time from the enable to the end as its other figures. The model's parameter BIAS_OK_RISES withholds BIAS_OK, and the model bench lets the wake deck's sequencer-step measures fail, since a stalled wake-up never reaches them. On a patched copy, `signoff sim signoff/touna.toml model --corner tt --at vdd=2.7 --at iload=0.01` gives 295 us for the model and the transistors, and final outputs of 0 V and 30 nV, so model_wake and model_final_level miss.
+
+## Sequencer bench ran the model on typed-in parameters
+- Seen: in review, the model bench's block runs give C_SS_PF 67.9 pF with the doubled soft-start capacitor, and the sequencer bench fed with them fails 45 of 717 checks; as committed it ran the model's defaults, one CI run's tt figures, and printed 0 whatever the circuit did.
+- Cause: the model had default parameters, and the logic bench ran no circuit.
+- Fix: the model has no defaults. The logic bench runs the model bench's block decks at its corner through the same code and passes every parameter to the sequencer bench; logic_bench_corners holds it at tt, slow and fast. The bench's PD moments and short dips now follow RAMP_EN's planned edge rather than typed-in times from the release. `signoff sim signoff/touna.toml logic --corner tt` on a copy with the doubled capacitor gives 45 failures of 719, and the same on the clean worktree gives 0 at tt, slow and fast.
+
+## Model's bias deck loaded the bias with other unit counts
+- Seen: benches/model/bias.sp said it loaded PBIAS and NBIAS with one unit each but placed 16 PMOS units and 12 NMOS units (review).
+- Cause: the loads were never counted from the cells.
+- Fix: counted from cells/touna_ota.spice, touna_buffer.spice and touna_softstart.spice, PBIAS drives 22 PMOS units (the amplifier's tail 12, level shift 1 and cascode bias 1, the buffer's source 8) and NBIAS one NMOS unit (the amplifier's cascode bias); the soft-start uses neither. The deck now places those, with touna_core's wire loads of 60 fF and 40 fF. In the model bench at tt, 2.7 V, VIN_BIAS_OK_V went from 0.922 V to 0.913 V and T_BIAS_US from 0.0954 us to 0.0969 us.
+
+## Circuit fault one caught on the model's ramp
+- Seen: the doubled soft-start capacitor moved the model's wake-up only to 163.1 us at tt, under the 200 us row, because HANDOVER comes at a count (earlier note).
+- Cause: no row read the model's own ramp.
+- Fix: the model bench runs the model's soft-start alone beside the wake-up, RAMP_EN high and HANDOVER low as the transistor ramp deck does, and prints its time from 0 to 98% of VREF under model_ramp_time (85 us to 130 us). `signoff sim signoff/touna.toml model --corner tt --at vdd=2.7 --at iload=0.01` gives 104.9 us on the clean worktree and 206.1 us on a copy with the doubled capacitor, whose model wake-up stays at 163.1 us (164.6 us on transistors). The entry on model_wake stays as a listed miss.

@@ -12,13 +12,15 @@ The sequencer wakes the regulator in four steps on a 1 MHz clock. PD is an async
 | handover | out | ties the amplifier's input to VREF |
 | ready | out | the output is regulating |
 
-We check it in Icarus in two runs, which `bash benches/logic/run` compiles and runs. signoff runs the same script as the bench `logic`, whose figures feed the rows logic_bench and logic_reset.
+We check it in Icarus in two runs, which `bash benches/logic/run` compiles and runs. signoff runs the script as the bench `logic` at every corner, with the regulator's cells, and its figures feed the rows logic_bench, logic_bench_corners and logic_reset. The script first runs the model bench's block decks at the corner (`model_bench.py parameters`, the same code as the model bench), so it needs signoff's header and netlist: `signoff sim signoff/touna.toml logic --corner tt`.
 
 ## Bench around the model
 
-The bench drives the real-number model of the macro, sequencer included, with its typical parameters from the block simulations at tt. The clock rises at 0.5 us and every microsecond after, as in the transistor benches, and PD and VIN change on whole microseconds, half a cycle from the rising edges. The load is a resistor, 100 uA or 10 mA at 1.2 V. Between cases PD is high and a 1.2 Ohm discharge empties the output, so that each case starts from rest.
+The bench drives the real-number model of the macro, sequencer included. The model has no defaults: the bench takes every parameter from the model bench's block decks, run at the corner and at the model bench's point of 2.7 V and 10 mA, and passes each one on. The clock rises at 0.5 us and every microsecond after, as in the transistor benches, and PD and VIN change on whole microseconds, half a cycle from the rising edges. The load is a resistor, 100 uA or 10 mA at 1.2 V. Between cases PD is high and a 1.2 Ohm discharge empties the output, so that each case starts from rest.
 
 The bench times every edge from the event that causes it. From the release of PD it expects BIAS_EN at the second rising edge. From the model's BIAS_OK it expects RAMP_EN 9 edges after the first edge that samples it, HANDOVER 150 cycles later and READY 100 cycles after that. A loss of BIAS_OK must drop the outputs at the third edge after it. Each edge must come once, at its cycle.
+
+The moments of PD and of the short VIN dips are counted from RAMP_EN's planned edge, and the bench waits for BIAS_OK as long as the model's T_BIAS_US, so the cases keep their states whatever the bias's delay at the corner. A short dip first checks that it and the bias's return fit between two clock edges.
 
 Every case also holds these at all times:
 - all outputs low while PD is high, and low a picosecond after PD rises, before any clock edge;
@@ -47,19 +49,21 @@ On a copy with READY's reset removed it counts 1, and on a copy whose release fl
 
 ## Results
 
-From `signoff sim signoff/touna.toml logic`, which takes 8 s on one core.
+From `signoff sim signoff/touna.toml logic --corner CORNER -j 1`, with the model's parameters from block runs on the schematics and the amplifier's extracted layout. One run takes 53 s at tt, 3.5 minutes at slow and 59 s at fast on one core, almost all of it in the block decks; the two Icarus runs take about 9 s.
 
-| figure | value | limit |
-|---|---|---|
-| failures | 0 of 717 checks | at most 0 |
-| x_outputs | 0 | at most 0 |
-| BIAS_EN, RAMP_EN, HANDOVER, READY after the release of PD | 1.5, 11.5, 161.5, 261.5 us | |
-| VOUT within 2% before READY, least over the cases | 144.6 us | |
-| VOUT 100 us after READY, both loads | 1.1998 V | 1.176 V to 1.224 V |
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| failures, of 719 checks | 0 | 0 | 0 | at most 0 |
+| x_outputs | 0 | 0 | 0 | at most 0 |
+| BIAS_EN, RAMP_EN, HANDOVER, READY after the release of PD | 1.5, 11.5, 161.5, 261.5 us | same | same | |
+| VOUT within 2% before READY, least over the cases | 144.9 us | 121.9 us | 164.5 us | |
+| VOUT 100 us after READY, 100 uA and 10 mA | 1.1998, 1.1997 V | 1.1994, 1.1994 V | 1.2020, 1.2004 V | 1.176 V to 1.224 V |
 
-## Planted fault
+## Planted faults
 
-In the fault the sequence reads BIAS_OK from its pin instead of from the synchroniser. Every wake-up then runs two cycles early, and the bench reports 69 failures instead of none.
+In the first fault the sequence reads BIAS_OK from its pin instead of from the synchroniser. Every wake-up then runs two cycles early, and the bench reports 81 failures of 719 with the tt parameters (an Icarus run of the patched RTL outside signoff).
+
+In the second the soft-start capacitor is drawn twice as long. The block runs then give C_SS_PF 67.9 pF at tt, the ramp is not within 2% of VREF when HANDOVER closes, READY comes before the output is in its band, and the bench reports 45 failures of 719 (`signoff sim signoff/touna.toml logic --corner tt` on a patched copy).
 
 ## Not covered
 
