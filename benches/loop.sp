@@ -66,5 +66,43 @@ let fck = fc/1e3
 echo "pm_deg = $&pm"
 echo "fc_khz = $&fck"
 echo "t_10hz_db = $&dc_gain"
+
+* gain margin where the phase first falls through -180 deg above the crossover
+* Below the Rz-Cc zero the phase nears -180 deg with the loop gain far above 0 dB, so the search starts at fc;
+* a phase already below -180 deg at fc reads 0 dB.
+let points = length(frequency)
+let k = 0
+while frequency[k] <= fc
+  let k = k + 1
+end
+let fa = fc
+let pa = phc
+let da = 0
+let found = 0
+if phc < -180
+  let found = 1
+  let f180 = fc
+  let gm = 0
+end
+while found = 0 & k < points
+  if tph[k] < -180
+    let found = 1
+    let x = (-180 - pa)/(tph[k] - pa)
+    let gm = -(da + x*(tdb[k] - da))
+    let f180 = 10^(log10(fa) + x*(log10(real(frequency[k])) - log10(fa)))
+  end
+  let fa = real(frequency[k])
+  let pa = tph[k]
+  let da = tdb[k]
+  let k = k + 1
+end
+* With no fall before the sweep's end the bench prints no gain margin, and the row fails.
+if found
+  let f180mhz = f180/1e6
+  echo "gm_db = $&gm"
+  echo "gm_f_mhz = $&f180mhz"
+else
+  echo "no gain margin: the phase stays above -180 deg up to 100 MHz"
+end
 .endc
 .end
