@@ -172,3 +172,9 @@ Each entry is a failure we met while building the regulator, with its cause and 
   - BIAS_OK reference drawn 1 um long instead of 10 um: BIAS_OK never rises at tt, slow or fast, so nothing wakes up, the model bench stops at its bias deck, and signoff's faults check counts that as a crash rather than a catch.
 - Cause: HANDOVER comes at a count, 150 cycles after RAMP_EN, and ties SS to VREF wherever the ramp has got to. The loop then follows in about 3 us, so the wake-up stays near 166 us however slow the ramp is. Only a pass device starved to within a few milliamps of the load, or a stall, takes it further, and a stall leaves no figure.
 - Fix: none in the design, which this bound protects. The doubled capacitor and the BIAS_OK reference stay planted on model_wake as listed misses, and the doubled capacitor is planted a second time on the ramp row, which catches it. The model bench's pass deck now drives the pass device through the buffer, as the circuit does, since the attempt with the longer pass device showed that its current with the gate at ground (384 mA) was twice what the buffer can reach.
+
+## Gain margin below 10 dB at slow, 10 mA
+- Seen: the new gain_margin row read 9.5 dB at slow, 10 mA and 100 mOhm, with the crossover at 2.46 MHz, and 10.0 dB with 10 mOhm (`signoff sim signoff/touna.toml loop --corner slow --at iload=1e-4,1e-3,1e-2 --at esr=0.01,0.1`). A hand run of the same six decks with the kit's mos_sf libraries (sf, -40 C, 2.7 V, wcs) gave 8.9 dB at 2.69 MHz.
+- Cause: Rz was 300 kOhm of rhigh, which runs from 179 kOhm at fast to 436 kOhm at slow (its sheet spread and -2300 ppm/K). The 10 mA crossover followed it up to 1.48 MHz, near the poles at PG, at EAO and inside the amplifier, where the phase reaches -180 degrees at about 3.6 MHz.
+- Tried, in hand runs of copies of the loop decks with touna_comp edited: rhigh at 200 kOhm and 180 kOhm put the slow 10 mA crossover at 1.00 and 0.90 MHz with 13.5 and 14.7 dB, but the phase margin at fast, 100 uA fell to 52.8 and 48.5 degrees, since the zero, with rhigh at its lowest, closed on the 100 uA crossover. Cc at 250 pF (0.067 mm² more) gave back only 62.9 and 58.6 degrees.
+- Fix: Rz is 200 kOhm of rppd, which spreads from 184 kOhm to 218 kOhm, and Cc stays at 150 pF. The same command at the three corners gives the 10 mA crossover at 0.64 MHz to 0.74 MHz, a least gain margin of 16.5 dB (slow, 10 mA, 100 mOhm) and a least phase margin of 70.0 degrees (fast, 100 uA); the sf crossing gives 16.0 dB.
