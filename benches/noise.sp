@@ -32,7 +32,8 @@ ILOAD vout 0 {iload}
 optran 1 1 1 100n 2m 0
 op
 echo "vout_op_v = $&v(vout)"
-noise v(vout) VIN dec 40 10 100k
+* the summary argument makes ngspice keep each noise source's total, which benches/noise_shares.py sums
+noise v(vout) VIN dec 40 10 100k 1
 setplot noise1
 let density = onoise_spectrum
 let index = 0
@@ -44,5 +45,7 @@ echo "vn_10k_nv = $&vn_10k_nv"
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
+set filetype = ascii
+write noise_totals.raw
 .endc
 .end

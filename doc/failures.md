@@ -178,3 +178,8 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Cause: Rz was 300 kOhm of rhigh, which runs from 179 kOhm at fast to 436 kOhm at slow (its sheet spread and -2300 ppm/K). The 10 mA crossover followed it up to 1.48 MHz, near the poles at PG, at EAO and inside the amplifier, where the phase reaches -180 degrees at about 3.6 MHz.
 - Tried, in hand runs of copies of the loop decks with touna_comp edited: rhigh at 200 kOhm and 180 kOhm put the slow 10 mA crossover at 1.00 and 0.90 MHz with 13.5 and 14.7 dB, but the phase margin at fast, 100 uA fell to 52.8 and 48.5 degrees, since the zero, with rhigh at its lowest, closed on the 100 uA crossover. Cc at 250 pF (0.067 mm² more) gave back only 62.9 and 58.6 degrees.
 - Fix: Rz is 200 kOhm of rppd, which spreads from 184 kOhm to 218 kOhm, and Cc stays at 150 pF. The same command at the three corners gives the 10 mA crossover at 0.64 MHz to 0.74 MHz, a least gain margin of 16.5 dB (slow, 10 mA, 100 mOhm) and a least phase margin of 70.0 degrees (fast, 100 uA); the sf crossing gives 16.0 dB.
+
+## Device noise totals read far too high
+- Seen: with each source's output total kept (`noise v(vout) VIN dec 40 10 100k 1`), ngspice's own total for each device of the kit's OSDI models read about a thousand times its sources. In the noise bench at tt and 10 mA, run by hand, R1 of the divider read 5.27 mV against 4.69 uV of thermal and 2.10 uV of flicker noise.
+- Cause: the device's total holds the input-referred integral of one of its sources (5.27 mV is exactly R1's thermal noise referred to VIN, which reaches VOUT about 60 dB down), as if ngspice's OSDI noise code indexed its integration buffer one column short. The sources themselves are right: their root sum of squares gives onoise_total within 1e-5. The deck can't sum them by name, since the rppd model names its sources with spaces ("body thermal noise") and the MOS model names two sources "flicker".
+- Fix: the noise bench writes the integrated totals to an ASCII raw file in its run folder, and benches/noise_shares.py sums each share from the sources alone, leaving out each device's own total. It fails when a share has no source or no noise, and the row noise_share_sum holds the sum of every source to onoise_total.
