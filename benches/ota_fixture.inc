@@ -21,7 +21,17 @@ EFB fbk ref eao tgt 1
 LFB fbk inn 1e12
 CFB inn 0 1e3
 
-* EAO load: lead network to VIN, follower gate, wire
-RZ eao z 300k noisy=0
-CCZ z vin 150p
-CG eao 0 0.2p
+* EAO load as in the regulator: the lead network, the follower with its PBIAS and RAMP_EN, and the pass device on PG,
+* on a supply of their own, so that VS carries the amplifier's current alone
+VL vinl 0 {vdd}
+XSHIFTRAMP dvdd vinl 0 dvdd rampen rampenb touna_levelshift
+XCOMP eao vinl 0 touna_comp
+XBUF vinl 0 eao pg pbias rampen touna_buffer
+XPASS vinl pg vout fb 0 touna_pass
+CWEAO eao 0 15f
+* the regulated output, which keeps the pass device in saturation
+VOUT vout 0 1.2
+
+.include $ROOT/cells/touna_comp.spice
+.include $ROOT/cells/touna_buffer.spice
+.include $ROOT/cells/touna_pass.spice
