@@ -39,7 +39,7 @@ The paper's Eq. 4 to Eq. 7 hold with the output branch current as a free paramet
 
     Gm_eff = gm1a [1 + (1 - x)(x + β)/(x y)]  =  gm_a + K gm_b
 
-With x = 0.2, y = 0.38, z = 0.42 and β = 0.31: K = 4/3 and Gm_eff = 6.3 gm_a at equal current density. The bench derives 410 uS at tt from the operating point and measures 386 uS. The paper's ratios (x = 0.5, y = z = 0.25, β = 1) would give K = 6. We spend the recycling on separate DC and AC paths and on noise rather than on Gm, because the compensation (Rz = 300 kOhm) sets the 10 mA crossover from Gm_eff: with 340 uS to 450 uS it lies at 0.6 MHz to 1.5 MHz, where the loop keeps at least 56.7 degrees of margin in the CI run.
+With x = 0.2, y = 0.38, z = 0.42 and β = 0.31: K = 4/3 and Gm_eff = 6.3 gm_a at equal current density. The bench derives 410 uS at tt from the operating point and measures 386 uS. The paper's ratios (x = 0.5, y = z = 0.25, β = 1) would give K = 6. We spend the recycling on separate DC and AC paths and on noise rather than on Gm, because the compensation sets the 10 mA crossover from Gm_eff times Rz: with 337 uS to 449 uS and Rz = 200 kOhm it lies at 0.64 MHz to 0.74 MHz (section "Compensation").
 
 ### Output resistance (adapting Eq. 10)
 
@@ -92,24 +92,60 @@ The b devices dominate. The bench derives 2.0 mV at 3σ from the operating point
 | XCNS, XCN | NMOS cascode bias | 2u / 2u / 1; 1u / 6u / 1 | 2.5 uA |
 | XCPS, XCP | PMOS cascode bias | 1u / 2u / 1; 1.5u / 4u / 1 | 2.5 uA |
 
+## Compensation
+
+touna_comp puts Rz in series with Cc from EAO to VIN. Below the Rz-Cc zero the amplifier's gain is Gm_eff/(2πf Cc), high for PSRR and accuracy; above it the gain is Gm_eff Rz, so the loop is single-pole from the output pole to the crossover. The 10 mA crossover is Gm_eff Rz A_buf gm_pass β / (2π C_out), and Rz is sized from it.
+
+| device | value | reason |
+|---|---|---|
+| XRZ | rppd, w = 0.5 um, l = 394 um: 200 kOhm | 10 mA crossover at 0.64 MHz to 0.74 MHz; EAO pole at 9.2 MHz to 11.1 MHz with the 78 fF on EAO |
+| XCC | cap_cmim, 316 um square: 150 pF | Rz-Cc zero at 4.4 kHz to 6.4 kHz, 2.5 to 5.1 times below the 100 uA crossover |
+
+- Rz was 300 kOhm of rhigh. rhigh's sheet resistance spreads from 1020 to 1700 Ohm/sq over the corners and falls by 2300 ppm/K, so Rz ran from 179 kOhm (fast) to 436 kOhm (slow). The 10 mA crossover followed it from 0.62 MHz to 1.48 MHz, and at slow, 10 mA and 100 mOhm the gain margin was 9.5 dB (Design failures, "Gain margin below 10 dB at slow, 10 mA").
+- rppd spreads from 184 kOhm (fast) to 218 kOhm (slow) for the same drawn size, so the crossovers now move with Gm_eff and the pass device alone. The 100 uA crossover lands at 16.0 kHz to 22.6 kHz, and the 10 mA one at 0.64 MHz to 0.74 MHz.
+- A lower rhigh could not do both. At 200 kOhm the 10 mA crossover was 0.36 MHz to 1.0 MHz, and the zero at fast came so close to the 100 uA crossover that the phase margin there fell to 52.8 degrees; 250 pF of Cc (0.067 mm² more) gave it back only to 62.9 degrees.
+- Rz carries no DC current, so its rppd flicker noise stays out; its thermal noise adds 0.43 uVrms at the output (noise shares below). It is 197 um² of poly against rhigh's 46 um²; Cc keeps its 0.0999 mm².
+- At fast the zero sits 2.5 times below the 100 uA crossover (2.4 times before). A third would take Cc to 200 pF (365 um square, 33,400 um² more), which gives 74.6 degrees at fast, 100 uA, at about 2.5 dB less loop gain at 1 kHz. We keep 150 pF, since the margin there is 70.0 degrees.
+
+The loop bench (benches/loop.sp) breaks the loop at FB by Tian's method. It prints the phase margin at the crossover and the gain margin, gm_db: minus the loop gain where its phase first falls through -180 degrees above the crossover. Below the Rz-Cc zero the phase comes near -180 degrees while the gain is still far above 0 dB, so the search starts at the crossover. If the phase never falls through -180 degrees up to the sweep's end at 100 MHz, the bench prints no gain margin and the row fails as not measured; we would rather extend the sweep than read a bound as a margin. A phase already past -180 degrees at the crossover reads 0 dB.
+
+Figures from `signoff sim signoff/touna.toml loop --corner C --at iload=1e-4,1e-3,1e-2 --at esr=0.01,0.1`, extracted amplifier, other blocks from their schematics:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| crossover, 100 uA, 10 mOhm (kHz) | 20.1 | 22.6 | 16.0 |
+| crossover, 1 mA, 10 mOhm (kHz) | 105 | 119 | 88 |
+| crossover, 10 mA, 10 mOhm (MHz) | 0.71 | 0.74 | 0.64 |
+| crossover, 10 mA, 100 mOhm (MHz) | 0.81 | 0.85 | 0.72 |
+| phase margin, least of six (deg) | 78.1 (100 uA) | 82.8 (100 uA) | 70.0 (100 uA) |
+| gain margin, least of six (dB) | 16.9 (10 mA, 100 mOhm) | 16.5 (10 mA, 100 mOhm) | 17.5 (10 mA, 100 mOhm) |
+| frequency of -180 deg, 10 mA, 10 mOhm (MHz) | 4.87 | 4.22 | 5.54 |
+
+Before, with 300 kOhm of rhigh: least phase margin 75.3, 56.7 and 69.0 degrees, least gain margin 12.7, 9.5 and 17.9 dB.
+
+- The crossing at sf, -40 C, 2.7 V with wcs passives is outside signoff's corners. We ran the six loop decks of the slow corner by hand in ngspice with the kit's mos_sf libraries for lv and hv in place of mos_ss: at 10 mA it gives 0.79 MHz, 81.1 degrees and 17.4 dB with 10 mOhm, and 0.91 MHz, 103.7 degrees and 16.0 dB with 100 mOhm; the least of the six are 81.1 degrees and 16.0 dB. With 300 kOhm of rhigh the same decks gave 2.69 MHz and 8.9 dB with 100 mOhm.
+- The EAO pole was read in a copy of the 10 mA, 10 mOhm loop deck with the loop opened at SENSE by 1 GH and 1 F and a test current into EAO: the impedance falls 3 dB below Rz at 10.1 MHz (tt), 9.2 MHz (slow) and 11.1 MHz (fast), 78 fF in all. With rhigh it was 8.6 MHz at tt.
+- PSRR at 1 kHz, 10 mA, 2.7 V (`signoff sim signoff/touna.toml psrr --corner C --at vdd=2.7 --at iload=0.01`): 62.5, 62.1 and 62.7 dB at tt, slow and fast, against 62.6, 62.1 and 62.7 dB before. Below the zero the loop gain is set by Cc, which did not change.
+- Wake-up at 10 mA and 2.7 V (`signoff sim signoff/touna.toml wake --corner C --at vdd=2.7 --at iload=0.01`, whole circuit): 141.1 us at slow and 97.5 us at fast, input peak 18.2 and 23.0 mA, VOUT step at HANDOVER 2.5 and 2.3 mV.
+
 ## Results
 
-The bench is benches/ota.sp. PBIAS and NBIAS come from touna_bias, enabled through touna_levelshift, so the bias spreads with the corner as it does in the regulator. EAO carries Rz = 300 kOhm with Cc = 150 pF to VIN and 0.2 pF to ground. A DC servo (an ideal source with a large inductor to INN) holds EAO at the target, and INN is an AC ground above 1 uHz. The loads and the input source resistors are noiseless, so the noise is the OTA's own. A twin with its EAO held at the target gives the short-circuit Gm_eff. Gain is read at 1 mHz, below the Rout-Cc pole at a few Hz. The white density is read at 1 MHz, where it is flat; the 100 kHz value still carries flicker and is printed beside it. Each .noise writes a spectrum and then a total, and the bench reads each figure from the analysis that made it. Supply current comes from a 20 us transient.
+The bench is benches/ota.sp. PBIAS and NBIAS come from touna_bias, enabled through touna_levelshift, so the bias spreads with the corner as it does in the regulator. EAO carries its next stage as in the regulator (benches/ota_fixture.inc): touna_comp to VIN, the follower touna_buffer with its PBIAS from the same bias cell and RAMP_EN high through its own level shifter, touna_pass on PG, and EAO's 15 fF of wire. These cells are not in signoff/touna_ota.toml's library, so signoff simulates them from their own schematics, which the fixture includes. They run from a supply of their own, so that the supply current is the amplifier's. VOUT is held at 1.2 V, which keeps the pass device in saturation: at tt it carries 15 mA at mid window, 147 mA with EAO at 0.8 V and nothing at VIN - 0.9 V, and only its gate capacitance reaches EAO through the follower. A DC servo (an ideal source with a large inductor to INN) holds EAO at the target, and INN is an AC ground above 1 uHz. The input source resistors are noiseless. The real load, whose Rz and follower make noise of their own, moves the white density by 0.2% against the earlier noiseless ideal load (10.715 against 10.691 nV/rtHz at tt, 27 C). A twin with its EAO held at the target gives the short-circuit Gm_eff. Gain is read at 1 mHz, below the Rout-Cc pole at a few Hz. The white density is read at 1 MHz, where it is flat; the 100 kHz value still carries flicker and is printed beside it. Each .noise writes a spectrum and then a total, and the bench reads each figure from the analysis that made it. Supply current comes from a 20 us transient.
 
-The measured figures are from the CI run (`make test`, which runs `signoff run signoff/touna_ota.toml`), on the extracted layout (capacitance only). The corners are tt at 3.3 V and 27 C, slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). The derived column is computed from the schematic's operating point by benches/ota_derived.sp (`signoff sim signoff/touna.toml ota_derived --schematic`), for tt / slow / fast. It reads named devices, so it cannot run on the extracted netlist.
+The measured figures are from `signoff sim signoff/touna_ota.toml ota --corner C --at temp=-40,27,125` at each corner, on the extracted layout (capacitance only), with the fixture above. The corners are tt at 3.3 V and 27 C, slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). The derived column is computed from the schematic's operating point by benches/ota_derived.sp (`signoff sim signoff/touna.toml ota_derived --schematic`), for tt / slow / fast. It reads named devices, so it cannot run on the extracted netlist.
 
 | figure | derived | tt | slow | fast |
 |---|---|---|---|---|
 | Gm_eff (uS) | 410 / 355 / 485 | 386 | 337 | 449 |
-| Rout at mid window (MOhm) | 912 / 1031 / 721 | 740 | 832 | 624 |
+| Rout at mid window (MOhm) | 912 / 1031 / 721 | 740 | 832 | 617 |
 | gain at mid window (dB) | 111.5 / 111.3 / 110.9 | 109.1 | 109.0 | 108.9 |
 | gain at EAO = 0.8 V (dB) | | 103.9 | 105.7 | 94.7 |
 | gain at EAO = VIN - 0.9 V (dB) | | 101.6 | 110.1 | 96.3 |
-| white noise, 1 MHz (nV/rtHz) | 10.0 / 9.5 / 10.6 | 10.7 | 10.2 | 11.3 |
+| white noise, 1 MHz (nV/rtHz) | 10.0 / 9.5 / 10.6 | 10.7 | 10.2 | 11.4 |
 | noise at 100 kHz (nV/rtHz) | | 11.8 | 11.1 | 12.7 |
 | noise at 1 kHz (nV/rtHz) | | 72.0 | 64.6 | 82.0 |
 | input noise 10 Hz to 100 kHz (uVrms) | | 8.5 | 7.7 | 9.6 |
-| input noise 10 Hz to 10 MHz (uVrms) | | 44.5 | 43.9 | 45.9 |
+| input noise 10 Hz to 10 MHz (uVrms) | | 41.9 | 41.2 | 43.1 |
 | bias cell current (uA) | | 10.4 | 7.2 | 16.0 |
 | supply current (uA) | 46.8 at the tt unit | 44.9 | 30.7 | 71.3 |
 | systematic offset (mV) | | 0.38 | 0.28 | 0.14 |
@@ -130,7 +166,28 @@ The amplifier's rows run at -40 C, 27 C and 125 C at each corner, which reaches 
 - Gain stays above 91 dB over the window at every point. At the top of the window the output devices keep 0.12 V (XM8) and 0.19 V (XM10) above saturation at fast, on operating-point probes of the schematic before the pair was resized (Design failures, "Amplifier gain short at the top of its window, fast").
 - The derived Rout is 10% to 25% above the measured one. The derivation leaves out the output conductance of the diode-side folded node, which makes the real feedback gain smaller than k.
 - The Gm_eff lag of 5.0 to 6.3 degrees at 600 kHz is what a single internal pole near 6 MHz would give. We expect the slowest node to be M3b's diode with the gates of M3a, but we have not checked it apart from the others.
-- In the regulator the noise gain at low frequency is 2, so the amplifier's 8.5 uVrms from 10 Hz to 100 kHz gives about 17 uVrms at the output. The 10 kOhm reference source adds 8.1 uVrms (12.9 nV/rtHz times 2 over 100 kHz). Their root sum of squares is 18.8 uVrms, and the regulator's noise bench gives 18.8 uVrms at tt in the same CI run. We have not split the output noise by device, so the small share of the divider and the other blocks is not shown. The first version of this note compared the 10 MHz figure with the output noise.
+- The real load lowers the 10 MHz input noise by about 6% against the ideal one (44.5 to 41.9 uVrms at tt); the figures to 100 kHz move by 0.6% or less. The ideal load's figures are from the same command with the earlier fixture, which loaded EAO with an ideal 300 kOhm and 150 pF to VIN and 0.2 pF to ground.
+- The regulator's output noise is split by device in the section "Noise in the regulator" below.
+
+## Noise in the regulator
+
+The noise bench (benches/noise.sp) runs .noise from 10 Hz to 100 kHz at 10 mA and keeps each noise source's output total. benches/noise_shares.py sums the squares of the sources of each share; a share with no source, or with no noise, fails the bench. ngspice also gives each device a total of its own, but for the kit's OSDI models it holds an input-referred term and reads about a thousand times too high, so we sum the sources (Design failures, "Device noise totals read far too high"). The sum over every source in the circuit is checked against ngspice's onoise_total by the row noise_share_sum.
+
+Figures from `signoff sim signoff/touna.toml noise --corner C --at iload=0.01`, extracted amplifier, other blocks from their schematics:
+
+| share (uVrms) | tt | slow | fast | budget |
+|---|---|---|---|---|
+| amplifier, touna_ota | 15.50 | 13.98 | 17.54 | 30 |
+| 10 kOhm reference source | 7.71 | 6.68 | 9.01 | 9.4 |
+| divider, R1 and R2 | 7.28 | 6.69 | 8.03 | 8 |
+| every source, root sum of squares | 18.81 | 16.91 | 21.32 | |
+| bench total, onoise_total | 18.81 | 16.91 | 21.32 | at most 40 |
+
+- The root sum of squares of every source and the bench total agree within 1e-5 at each corner.
+- At tt each rppd of the divider gives 4.69 uVrms of thermal and 2.10 uVrms of flicker noise. 4kTR of 15 kOhm is 15.7 nV/rtHz at the output for each resistor, and R1 with Cff, at 177 kHz, leaves 4.75 uVrms of it in the band, so the kit's rppd does make noise in .noise.
+- Every other block stays below 0.8 uVrms at tt: the soft-start 0.71, the bias 0.60, touna_comp 0.43 (Rz) and the follower 0.25 uVrms.
+- The amplifier's share is less than twice its 8.5 uVrms of input noise because Cff's zero at 177 kHz lowers the noise gain from 2 towards 1; at 100 kHz it is already 1.81.
+- At fast the divider's share is 8.03 uVrms against its budget line of 8 uVrms; the total keeps 19 uVrms to its limit.
 
 ## Open items
 
