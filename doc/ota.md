@@ -121,11 +121,11 @@ Figures from `signoff sim signoff/touna.toml loop --corner C --at iload=1e-4,1e-
 | gain margin, least of six (dB) | 16.9 (10 mA, 100 mOhm) | 16.5 (10 mA, 100 mOhm) | 17.5 (10 mA, 100 mOhm) |
 | frequency of -180 deg, 10 mA, 10 mOhm (MHz) | 4.87 | 4.22 | 5.54 |
 
-Before, with 300 kOhm of rhigh: least phase margin 75.3, 56.7 and 69.0 degrees, least gain margin 12.7, 9.5 and 17.9 dB.
+Before, with 300 kOhm of rhigh, the same command gave a least phase margin of 75.3, 56.7 and 69.0 degrees and a least gain margin of 12.7, 9.5 and 17.9 dB.
 
 - The crossing at sf, -40 C, 2.7 V with wcs passives is outside signoff's corners. We ran the six loop decks of the slow corner by hand in ngspice with the kit's mos_sf libraries for lv and hv in place of mos_ss: at 10 mA it gives 0.79 MHz, 81.1 degrees and 17.4 dB with 10 mOhm, and 0.91 MHz, 103.7 degrees and 16.0 dB with 100 mOhm; the least of the six are 81.1 degrees and 16.0 dB. With 300 kOhm of rhigh the same decks gave 2.69 MHz and 8.9 dB with 100 mOhm.
 - The EAO pole was read in a copy of the 10 mA, 10 mOhm loop deck with the loop opened at SENSE by 1 GH and 1 F and a test current into EAO: the impedance falls 3 dB below Rz at 10.1 MHz (tt), 9.2 MHz (slow) and 11.1 MHz (fast), 78 fF in all. With rhigh it was 8.6 MHz at tt.
-- PSRR at 1 kHz, 10 mA, 2.7 V (`signoff sim signoff/touna.toml psrr --corner C --at vdd=2.7 --at iload=0.01`): 62.5, 62.1 and 62.7 dB at tt, slow and fast, against 62.6, 62.1 and 62.7 dB before. Below the zero the loop gain is set by Cc, which did not change.
+- PSRR at 1 kHz, 10 mA, 2.7 V (`signoff sim signoff/touna.toml psrr --corner C --at vdd=2.7 --at iload=0.01`): 62.5, 62.1 and 62.7 dB at tt, slow and fast, against 62.6, 62.1 and 62.7 dB in the last CI run with rhigh. Below the zero the loop gain is set by Cc, which did not change.
 - Wake-up at 10 mA and 2.7 V (`signoff sim signoff/touna.toml wake --corner C --at vdd=2.7 --at iload=0.01`, whole circuit): 141.1 us at slow and 97.5 us at fast, input peak 18.2 and 23.0 mA, VOUT step at HANDOVER 2.5 and 2.3 mV.
 
 ## Results
