@@ -30,8 +30,9 @@ ILOAD vout 0 {iload}
 .option method=gear reltol=1e-4
 .control
 * Where Newton fails at the operating point, ngspice falls back to a short transient, and 10 us
-* leaves the loop unsettled behind Rz and Cc; 2 ms settles it.
-optran 1 1 1 100n 2m 0
+* leaves the loop unsettled behind Rz and Cc; 2 ms settles it. Steps of up to 10 us give the same
+* operating point as 100 ns steps, in a fifth of the time.
+optran 1 1 1 10u 2m 0
 op
 echo "vout_op_v = $&v(vout)"
 

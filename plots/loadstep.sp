@@ -27,8 +27,9 @@ ILOAD load 0 pwl(0 100u 50u 100u 51u 10m 250u 10m 251u 100u)
 .option method=gear reltol=1e-4
 .control
 * Where Newton fails at the operating point, ngspice falls back to a short transient, and 10 us
-* leaves the loop unsettled behind Rz and Cc; 2 ms settles it.
-optran 1 1 1 100n 2m 0
+* leaves the loop unsettled behind Rz and Cc; 2 ms settles it. Steps of up to 10 us give the same
+* operating point as 100 ns steps, in a fifth of the time.
+optran 1 1 1 10u 2m 0
 op
 echo "vout_op_v = $&v(vout)"
 tran 10n 650u 0 50n
