@@ -31,7 +31,8 @@ VDR drn 0 0.3
 XIN drn ss tail vin sg13_hv_pmos w=40u l=2u ng=8
 CW ss 0 50f
 
-.option method=gear reltol=1e-4
+* rshunt puts 10 TOhm from every node to ground, as in the soft-start bench, whose operating point at ff -40 C needed it
+.option method=gear reltol=1e-4 rshunt=1e13
 .control
 set num_threads=1
 * The operating point comes from a transient with the enables already high, so the amplifier

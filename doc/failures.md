@@ -172,3 +172,34 @@ Each entry is a failure we met while building the regulator, with its cause and 
   - BIAS_OK reference drawn 1 um long instead of 10 um: BIAS_OK never rises at tt, slow or fast, so nothing wakes up, the model bench stops at its bias deck, and signoff's faults check counts that as a crash rather than a catch.
 - Cause: HANDOVER comes at a count, 150 cycles after RAMP_EN, and ties SS to VREF wherever the ramp has got to. The loop then follows in about 3 us, so the wake-up stays near 166 us however slow the ramp is. Only a pass device starved to within a few milliamps of the load, or a stall, takes it further, and a stall leaves no figure.
 - Fix: none in the design, which this bound protects. The doubled capacitor and the BIAS_OK reference stay planted on model_wake as listed misses, and the doubled capacitor is planted a second time on the ramp row, which catches it. The model bench's pass deck now drives the pass device through the buffer, as the circuit does, since the attempt with the longer pass device showed that its current with the gate at ground (384 mA) was twice what the buffer can reach.
+
+## Soft-start ramp left its window with mismatch
+- Seen: with 12 mismatch seeds the ramp spread from 119.5 us to 133.3 us at slow and from 81.7 us to 87.8 us at fast (design review). In decks run by hand outside signoff, mismatch on one group of devices at a time, 12 seeds at slow -40 C, the ramp's sigma was 1.97% from the NMOS copy XMNI/XMNO, 1.37% from the VREF-side copy XMPI/XMPO, 0.96% from the VIN-side copy XMD/XMC, 0.48% from the amplifier's load, 0.21% from its pair and 0.05% from rppd and C_ss.
+- Cause: all three copies worked in weak inversion at 50 nA to 250 nA a unit, where 1 mV of threshold mismatch moves the current by about 3.5% at -40 C. R and C alone take a ratio of 1.494 of the window's 1.529, which leaves about 1.2% at each end for everything else. The last two copies sit below VREF, PREF at 0.19 V at ss -40 C, so they cannot be strongly inverted.
+- Attempt 1: the same three copies, 1:1 where they could be, larger and longer (lv NMOS copy of two 800 um² devices, lv PMOS copy from VREF of two 800 um² devices, hv PMOS copy at l=40u), the amplifier's pair twice as large. In the same hand-run decks the sigma fell to 0.72% at slow -40 C, 0.46% at slow 125 C and 0.40% at fast 125 C, but the ramp moved to 141.1 us at slow -40 C and 79.8 us at fast 125 C: PREF's 23 pF of gate took about 10 us to settle behind the 0.2 uA leg, and the lv NMOS copy moved with the corner. Three of 12 seeds at fast -40 C stopped at the HANDOVER edge.
+- Fix (attempt 2): one copy, on the VIN side and strongly inverted. XMR, one 2u/100u unit against five in XMD, drives C_ss from VIN through XMON. A comparator, XMP1 against XMP2 at 9:8, turns DONE low when SS is 2 mV to 5 mV below VREF, after 98% of the ramp; XMDUMP then takes the current and XMF closes the last millivolts through 260 kOhm. The amplifier's pair is four times larger at a ratio of 4, and its tail is a long PMOS from VIN, so the loop needs no start-up and KILL is gone. In hand-run decks the spread at slow -40 C is now 0.20% from XMD/XMR and 0.07% from the pair. `signoff sim signoff/touna.toml softstart --corner tt --samples 30` (and slow, fast), schematic, 30 samples at -40 C and 125 C with no run lost: tt 105.4 us to 106.7 us, slow 127.7 us to 128.9 us, fast 85.8 us to 87.1 us, sigma 0.22% to 0.23% everywhere. VREF now supplies only the finishing current, 0.005 uA to 0.024 uA.
+
+## Soft-start operating point ended in NaN at ff -40 C
+- Seen: in hand-run mismatch decks of the soft-start bench, the operating point at ff -40 C ended in NaN on 1 to 3 seeds in 30, with the previous cell as with the new one; which seed failed moved with any small edit to the cell or its options. With ideal sources in place of the level shifters, 0 of 90 failed.
+- Cause: not found in one device. The level shifters' latches and the cell's idle tail nodes, held only by leakage, leave the Newton steps badly conditioned.
+- Fix: the soft-start benches set rshunt=1e13, 10 TOhm from every node to ground, 0.4 pA at most. The same hand-run decks then gave 0 failures in 270 operating points over the three corners at -40 C and 125 C.
+
+## Soft-start loop lost its margin with the larger pair
+- Seen: with the pair four times larger and 0.15 pF at GATE, the softstart_loop bench gave 36.6 deg of phase margin and 22% overshoot at fast -40 C (schematic, hand-run).
+- Cause: the larger XMB loads SENSE, the follower's pole there came down to a few MHz, and the tail from the long PMOS runs four times faster at fast -40 C than at slow. 0.6 pF at GATE gave 53 deg but slowed the start at slow more than at fast, which widened the ratio of the slow ramp to the fast one from 1.491 to 1.497. Degenerating the pair gave 73 deg but multiplied the load's mismatch: 0.32% of ramp sigma from XMLA/XMLB. A shorter load gave 51 deg and 0.3% of sigma.
+- Fix: 265 kOhm of rppd in series with the 0.15 pF, whose zero answers the pole at SENSE. `signoff sim signoff/touna.toml softstart_loop --corner tt` (and slow, fast): 57.5 deg to 70.3 deg, overshoot at most 2.2%, loop gain at 10 Hz at least 51.0 dB, SENSE 41.3 mV to 67.6 mV above VREF.
+
+## Soft-start gates kicked outside their rails after the rework
+- Seen: in the reworked cell, hand-run at tt and fast: CO fell to -32 mV as its hold let go at RAMP_EN, DONE to -83 mV at HANDOVER, CD to -20 mV and GATE to -13 mV at fast 125 C, and the long tail device's drain, when it sat between two switches, to -19 V in the simulation.
+- Cause: each hold that lets go, and each device that turns on with a floating drain, moves charge into a small node. At RAMP_EN the comparator and amplifier had not yet started to drive CO, CD and GATE; at HANDOVER, XMCOH pulled CO down so fast that XMS2 carried the edge into DONE.
+- Fix: HOLD, a copy of RAMP_ENB that falls 0.1 us to 0.2 us later, lets go of GATE, CO and CD once they are driven; XMCOH is long; the tail switches are long and sit beside the tails, with the long devices on VIN. The lowest gate is now -3.7 mV (slow -40 C) and the highest 4.4 mV above VIN (slow 125 C) in `signoff sim signoff/touna.toml softstart --corner tt --at temp=-40,27,125 --samples 0` (and slow, fast). The row softstart_gate_low holds the lowest at -10 mV or above.
+
+## Enable lines leave their rails at their own edges
+- Seen: in the same runs RAMP_EN dips to -83 mV (slow -40 C) to -182 mV (fast 125 C) as it rises, HANDOVER to about -60 mV, and RAMP_ENB and HANDOVERB overshoot VIN by 10 mV to 20 mV (enable_min_mv, enable_over_vin_mv).
+- Cause: inside touna_levelshift, the pull-down's gate edge reaches OUT before the weak latch PMOS lifts it.
+- Fix: none here, since touna_levelshift is outside this block; the soft-start bench prints both figures, and its row holds only the cell's own gates.
+
+## Soft-start bench stopped on 'timestep too small' at the enable edges
+- Seen: 3 of 12 tt seeds stopped at the HANDOVER edge with the default step (design review). In hand-run decks of the reworked cell, 3 of 12 seeds at fast -40 C stopped there with the default step, and 2 of 30 stopped at RAMP_EN with a 5 ns maximum step while the finishing switch was a PMOS with its well on VREF.
+- Cause: not pinned down. ngspice named VREF each time, the node behind 10 kOhm that the enable edges reach through the pairs' gates and, then, that well's junctions.
+- Fix: a 5 ns maximum step in the bench, and the finishing switch an NMOS behind 260 kOhm. No run was lost in the signoff runs above (180 sampled and 9 nominal).
