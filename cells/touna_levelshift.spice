@@ -1,7 +1,7 @@
 .subckt touna_levelshift DVDD VIN GND IN OUT OUTB
 * input inverter on DVDD
 XMIP INB IN DVDD DVDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMIN INB IN GND GND sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMIN INB IN GND GND sg13_lv_nmos w=0.15u l=10u ng=1    ; slow fall of INB: XMN2 holds OUT while XMP2 turns on, or its channel charge kicked OUT 0.18 V below ground
 * pull-downs
 XMN1 OUTB IN GND GND sg13_hv_nmos w=4u l=0.45u ng=4     ; wide: must beat the latch with 1.08 V of gate drive at ss -40 C
 XMN2 OUT INB GND GND sg13_hv_nmos w=4u l=0.45u ng=4
