@@ -32,8 +32,8 @@ set num_threads=1
 save v(ss) v(vref) v(ramppin) v(dvdd) v(vin) i(VREFS) i(VIN) v(rampen) v(rampenb) v(hand) v(handb)
 + v(xss.xbody.hold) v(xss.xbody.gate) v(xss.xbody.top) v(xss.xbody.ampd) v(xss.sense)
 + v(xss.xbody.co) v(xss.xbody.cd) v(xss.xbody.done) v(xss.xbody.doneb)
-* a 5 ns maximum step: with the default, some mismatch seeds stopped on 'timestep too small' at the enable edges
-tran 20n 200u 0 5n
+* a 50 ns maximum step: with the default, some mismatch seeds stopped on 'timestep too small' at the enable edges
+tran 20n 200u 0 50n
 let iref = -i(VREFS)
 let ron = (v(ss) - v(vref))/10e-6
 let vdh = v(dvdd)[0]/2
