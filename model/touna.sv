@@ -2,13 +2,14 @@
 `timescale 1ns / 1ps
 
 module touna #(
-  parameter real TEMP_C,          // C
   parameter real VIN_BIAS_OK_V,   // V
   parameter real T_BIAS_US,       // us
   parameter bit  BIAS_OK_RISES,   // 0 or 1
   parameter real T_SS_START_US,   // us
   parameter real I_RAMP_UA,       // uA
   parameter real C_SS_PF,         // pF
+  parameter real V_STOP_MV,       // mV
+  parameter real TAU_FINISH_US,   // us
   parameter real F_C_LIGHT_KHZ,   // kHz
   parameter real F_C_HEAVY_KHZ,   // kHz
   parameter real PM_LIGHT_DEG,    // deg
@@ -49,13 +50,14 @@ module touna #(
   );
 
   touna_analog #(
-    .TEMP_C        (TEMP_C),
     .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
     .T_BIAS_US     (T_BIAS_US),
     .BIAS_OK_RISES (BIAS_OK_RISES),
     .T_SS_START_US (T_SS_START_US),
     .I_RAMP_UA     (I_RAMP_UA),
     .C_SS_PF       (C_SS_PF),
+    .V_STOP_MV     (V_STOP_MV),
+    .TAU_FINISH_US (TAU_FINISH_US),
     .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
     .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
     .PM_LIGHT_DEG  (PM_LIGHT_DEG),

@@ -2,13 +2,14 @@
 `timescale 1ns / 1ps
 
 module touna_analog #(
-  parameter real TEMP_C,          // C, sets the thermal voltage of the ramp source
   parameter real VIN_BIAS_OK_V,   // V, input level above which the bias runs
   parameter real T_BIAS_US,       // us, BIAS_EN to BIAS_OK
   parameter bit  BIAS_OK_RISES,   // 0 for a bias whose BIAS_OK never rises
   parameter real T_SS_START_US,   // us, RAMP_EN to the ramp current
   parameter real I_RAMP_UA,       // uA, ramp current into C_ss
   parameter real C_SS_PF,         // pF, soft-start capacitance with its load
+  parameter real V_STOP_MV,       // mV, VREF less SS where the comparator stops the ramp
+  parameter real TAU_FINISH_US,   // us, time constant of the finishing switch on C_ss
   parameter real F_C_LIGHT_KHZ,   // kHz, loop crossover at 100 uA
   parameter real F_C_HEAVY_KHZ,   // kHz, loop crossover at 10 mA
   parameter real PM_LIGHT_DEG,    // deg, loop phase margin at 100 uA
@@ -34,8 +35,6 @@ module touna_analog #(
   output real  SS
 );
 
-  localparam real K_OVER_Q = 8.617333e-5;
-  localparam real U_T = K_OVER_Q * (TEMP_C + 273.15);
   localparam real DT = STEP_NS * 1e-9;
   localparam real I_LIGHT = 100e-6;
   localparam real I_HEAVY = 10e-3;
@@ -87,7 +86,7 @@ module touna_analog #(
     else if (bias_on_time < 0.0) bias_on_time = now;
     BIAS_OK = BIAS_OK_RISES && bias_running && (DVDD > 0.5) && (now - bias_on_time >= T_BIAS_US * 1e-6);
 
-    // soft-start: C_ss charged by I_ramp, the source's drain saturating as SS nears VREF
+    // soft-start: C_ss charged by I_ramp up to the comparator's stop, then closed on VREF by the finishing switch
     // only RAMP_EN discharges C_ss; without the bias the ramp current stops and SS holds
     if (!RAMP_EN) begin
       SS = 0.0;
@@ -96,8 +95,14 @@ module touna_analog #(
       SS = vref_held;
     end else if (bias_running) begin
       if (ramp_on_time < 0.0) ramp_on_time = now;
-      if (now - ramp_on_time >= T_SS_START_US * 1e-6 && SS < vref_held)
-        SS = SS + I_RAMP_UA / C_SS_PF * 1e6 * DT * (1.0 - $exp(-(vref_held - SS) / U_T));
+      if (now - ramp_on_time >= T_SS_START_US * 1e-6) begin
+        if (SS < vref_held - V_STOP_MV * 1e-3) begin
+          SS = SS + I_RAMP_UA / C_SS_PF * 1e6 * DT;
+          if (SS > vref_held - V_STOP_MV * 1e-3) SS = vref_held - V_STOP_MV * 1e-3;
+        end else begin
+          SS = SS + (vref_held - SS) * (1.0 - $exp(-DT / (TAU_FINISH_US * 1e-6)));
+        end
+      end
     end
 
     // loop crossover and phase margin, power law and log-linear in the pass current between 100 uA and 10 mA

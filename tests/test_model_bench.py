@@ -32,7 +32,8 @@ def block_figures():
     """Figures of every block deck, each a value that no other figure has."""
     return {
         "bias": {"bias_ok_rose": 1.0, "vin_bias_ok_v": 0.91, "t_bias_us": 0.12},
-        "ramp": {"vref_v": 0.599, "slope_v_per_us": 0.005, "t_start_us": 2.3, "c_ss_pf": 36.0, "t_ramp_us": 110.0},
+        "ramp": {"vref_v": 0.599, "slope_v_per_us": 0.005, "t_start_us": 2.3, "c_ss_pf": 36.0, "t_ramp_us": 110.0,
+                 "v_stop_mv": 3.4, "tau_finish_us": 8.7},
         "pass": {"i_pass_max_ma": 171.0, "r_pass_ohm": 2.9, "pg_v": 0.4},
         "loop_heavy": {"fc_khz": 1234.0, "pm_deg": 61.0, "vout_op_v": 1.201},
         "loop_light": {"fc_khz": 21.0, "pm_deg": 83.0, "vout_op_v": 1.199},
@@ -114,15 +115,16 @@ class Parameters(unittest.TestCase):
             agreement_pct(100.0, 0.0)
 
     def test_known_answer(self):
-        parameters = model_parameters(block_figures(), -40.0)
+        parameters = model_parameters(block_figures())
         expected = {
-            "TEMP_C": -40.0,
             "VIN_BIAS_OK_V": 0.91,
             "T_BIAS_US": 0.12,
             "BIAS_OK_RISES": 1,
             "T_SS_START_US": 2.3,
             "I_RAMP_UA": 0.18,
             "C_SS_PF": 36.0,
+            "V_STOP_MV": 3.4,
+            "TAU_FINISH_US": 8.7,
             "F_C_LIGHT_KHZ": 21.0,
             "F_C_HEAVY_KHZ": 1234.0,
             "PM_LIGHT_DEG": 83.0,
@@ -142,39 +144,47 @@ class Parameters(unittest.TestCase):
     def test_error_sign_below(self):
         figures = block_figures()
         figures["level"]["vout_v"] = 1.14
-        self.assertAlmostEqual(model_parameters(figures, 27.0)["ERR_PCT"], -5.0, places=9)
+        self.assertAlmostEqual(model_parameters(figures)["ERR_PCT"], -5.0, places=9)
 
     def test_bias_ok_never_rose(self):
         figures = block_figures()
         figures["bias"] = {"bias_ok_rose": 0.0, "vin_bias_ok_v": 2.7, "t_bias_us": 20.0}
-        self.assertEqual(model_parameters(figures, 27.0)["BIAS_OK_RISES"], 0)
+        self.assertEqual(model_parameters(figures)["BIAS_OK_RISES"], 0)
 
     def test_bias_ok_rose_garbled(self):
         for value in (0.5, 2.0, -1.0):
             figures = block_figures()
             figures["bias"]["bias_ok_rose"] = value
             with self.assertRaises(BenchError):
-                model_parameters(figures, 27.0)
+                model_parameters(figures)
 
     def test_negative_ramp_start(self):
         figures = block_figures()
         figures["ramp"]["t_start_us"] = -0.4
         with self.assertRaises(BenchError):
-            model_parameters(figures, 27.0)
+            model_parameters(figures)
+
+    def test_stop_and_finish_above_zero(self):
+        for name in ("v_stop_mv", "tau_finish_us"):
+            for value in (0.0, -2.0):
+                figures = block_figures()
+                figures["ramp"][name] = value
+                with self.assertRaises(BenchError, msg=name):
+                    model_parameters(figures)
 
     def test_missing_figure(self):
         for deck in block_figures():
             figures = block_figures()
             del figures[deck]
             with self.assertRaises(BenchError, msg=deck):
-                model_parameters(figures, 27.0)
+                model_parameters(figures)
         figures = block_figures()
         del figures["loop_heavy"]["pm_deg"]
         with self.assertRaises(BenchError):
-            model_parameters(figures, 27.0)
+            model_parameters(figures)
 
     def test_one_order_everywhere(self):
-        order = list(model_parameters(block_figures(), 27.0))
+        order = list(model_parameters(block_figures()))
         self.assertEqual(parameter_names("model/touna.sv"), order)
         self.assertEqual(parameter_names("model/touna_analog.sv"), order)
         self.assertEqual(parameter_names("benches/logic/sequencer_bench.sv"), order)
@@ -309,7 +319,7 @@ class BiasDeck(unittest.TestCase):
         check_log(log)
         figures = read_figures(log, ["bias_ok_rose", "vin_bias_ok_v", "t_bias_us"])
         self.assertEqual(figures, {"bias_ok_rose": 0.0, "vin_bias_ok_v": 2.7, "t_bias_us": 20.0})
-        parameters = model_parameters({**block_figures(), "bias": figures}, 27.0)
+        parameters = model_parameters({**block_figures(), "bias": figures})
         self.assertEqual(parameters["BIAS_OK_RISES"], 0)
 
     def test_rose_once_only(self):

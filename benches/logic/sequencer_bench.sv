@@ -2,13 +2,14 @@
 
 module sequencer_bench #(
   // the model's parameters, from the model bench's block runs at the corner
-  parameter real TEMP_C,
   parameter real VIN_BIAS_OK_V,
   parameter real T_BIAS_US,
   parameter bit  BIAS_OK_RISES,
   parameter real T_SS_START_US,
   parameter real I_RAMP_UA,
   parameter real C_SS_PF,
+  parameter real V_STOP_MV,
+  parameter real TAU_FINISH_US,
   parameter real F_C_LIGHT_KHZ,
   parameter real F_C_HEAVY_KHZ,
   parameter real PM_LIGHT_DEG,
@@ -77,13 +78,14 @@ module sequencer_bench #(
   logic ready;
 
   touna #(
-    .TEMP_C        (TEMP_C),
     .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
     .T_BIAS_US     (T_BIAS_US),
     .BIAS_OK_RISES (BIAS_OK_RISES),
     .T_SS_START_US (T_SS_START_US),
     .I_RAMP_UA     (I_RAMP_UA),
     .C_SS_PF       (C_SS_PF),
+    .V_STOP_MV     (V_STOP_MV),
+    .TAU_FINISH_US (TAU_FINISH_US),
     .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
     .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
     .PM_LIGHT_DEG  (PM_LIGHT_DEG),
@@ -524,8 +526,8 @@ module sequencer_bench #(
     band_entry = 0.0;
     last_clock_edge = -1.0;
     mark();
-    $display("model: block runs at %.0f C, C_SS_PF %.4g, I_RAMP_UA %.4g, T_BIAS_US %.4g, BIAS_OK_RISES %0d",
-             TEMP_C, C_SS_PF, I_RAMP_UA, T_BIAS_US, BIAS_OK_RISES);
+    $display("model: block runs' C_SS_PF %.4g, I_RAMP_UA %.4g, V_STOP_MV %.4g, T_BIAS_US %.4g, BIAS_OK_RISES %0d",
+             C_SS_PF, I_RAMP_UA, V_STOP_MV, T_BIAS_US, BIAS_OK_RISES);
 
     start("bench");
     check(VIN_DIP_V < VIN_BIAS_OK_V, "the dip does not reach below the model's bias threshold");

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -10,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[2]
 # block decks: name, deck, figures it must print, load in A (None: the bench's)
 BLOCK_DECKS = [
     ("bias", "benches/model/bias.sp", ["bias_ok_rose", "vin_bias_ok_v", "t_bias_us"], None),
-    ("ramp", "benches/model/ramp.sp", ["vref_v", "slope_v_per_us", "t_start_us", "c_ss_pf", "t_ramp_us"], None),
+    ("ramp", "benches/model/ramp.sp", ["vref_v", "slope_v_per_us", "t_start_us", "c_ss_pf", "t_ramp_us",
+                                        "v_stop_mv", "tau_finish_us"], None),
     ("pass", "benches/model/pass.sp", ["i_pass_max_ma", "r_pass_ohm", "pg_v"], None),
     ("loop_heavy", "benches/loop.sp", ["fc_khz", "pm_deg", "vout_op_v"], 10e-3),
     ("loop_light", "benches/loop.sp", ["fc_khz", "pm_deg", "vout_op_v"], 100e-6),
@@ -204,7 +206,7 @@ def ramp_start_us(figure):
     return figure
 
 
-def model_parameters(figures, temp_c):
+def model_parameters(figures):
     """The model's parameters, in the order of its parameter list, from the block decks' figures."""
     def figure(deck, name):
         try:
@@ -212,14 +214,21 @@ def model_parameters(figures, temp_c):
         except KeyError:
             raise BenchError(f"no figure {name} from the {deck} deck")
 
+    def positive(deck, name):
+        value = figure(deck, name)
+        if value <= 0.0:
+            raise BenchError(f"{name} from the {deck} deck is {value:g}, not above zero")
+        return value
+
     return {
-        "TEMP_C": temp_c,
         "VIN_BIAS_OK_V": figure("bias", "vin_bias_ok_v"),
         "T_BIAS_US": figure("bias", "t_bias_us"),
         "BIAS_OK_RISES": bias_ok_rises(figure("bias", "bias_ok_rose")),
         "T_SS_START_US": ramp_start_us(figure("ramp", "t_start_us")),
         "I_RAMP_UA": ramp_current_ua(figure("ramp", "slope_v_per_us"), figure("ramp", "c_ss_pf")),
         "C_SS_PF": figure("ramp", "c_ss_pf"),
+        "V_STOP_MV": positive("ramp", "v_stop_mv"),
+        "TAU_FINISH_US": positive("ramp", "tau_finish_us"),
         "F_C_LIGHT_KHZ": figure("loop_light", "fc_khz"),
         "F_C_HEAVY_KHZ": figure("loop_heavy", "fc_khz"),
         "PM_LIGHT_DEG": figure("loop_light", "pm_deg"),
@@ -273,14 +282,19 @@ def run_deck(name, deck_path, names, load, netlist, header, netlist_path, folder
         raise BenchError(f"{name}: {error}")
 
 
-def block_parameters(header, env, folder):
-    """The block decks at the corner, and the model's parameters from their figures."""
+def run_decks(decks, header, env, folder):
+    """Each deck in its own ngspice, side by side; the figures by deck name, or the first deck's error."""
     netlist_path = Path(env["SIGNOFF_NETLIST"])
     netlist = netlist_path.read_text()
-    figures = {}
-    for name, deck, names, load in BLOCK_DECKS:
-        figures[name] = run_deck(name, deck, names, load, netlist, header, netlist_path, folder)
-    parameters = model_parameters(figures, float(env["SIGNOFF_TEMP"]))
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [(deck[0], pool.submit(run_deck, *deck[:4], netlist, header, netlist_path, folder, *deck[4:]))
+                for deck in decks]
+        return {name: run.result() for name, run in runs}
+
+
+def block_parameters(figures, folder):
+    """The model's parameters from the block decks' figures, also written to the run's folder."""
+    parameters = model_parameters(figures)
     write_parameters(parameters, folder / "parameters.txt")
     return parameters
 
@@ -331,17 +345,15 @@ def environment(names):
 
 def model_bench():
     env = environment(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_DVDD",
-                       "SIGNOFF_ILOAD", "SIGNOFF_TEMP"])
+                       "SIGNOFF_ILOAD"])
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"])
-    parameters = block_parameters(header, env, folder)
+    figures = run_decks(BLOCK_DECKS + [WAKE_DECK + (WAKE_MAY_FAIL,)], header, env, folder)
+    parameters = block_parameters(figures, folder)
 
     # model and transistors at the same point
     model_us, model_vout_v, model_ramp_us = run_model(parameters, env, folder)
-    name, deck, names, load = WAKE_DECK
-    netlist_path = Path(env["SIGNOFF_NETLIST"])
-    transistors = run_deck(name, deck, names, load, netlist_path.read_text(), header, netlist_path, folder,
-                           WAKE_MAY_FAIL)
+    transistors = figures[WAKE_DECK[0]]
 
     print_parameters(parameters)
     print(f"transistor_wake_us = {transistors['t_wake_us']:.6g}")
@@ -354,12 +366,12 @@ def model_bench():
 
 def parameters_at_model_point(path):
     """The block decks at the corner and at the model bench's point; the parameters go to the file named."""
-    env = environment(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"])
+    env = environment(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
     folder = Path(env["SIGNOFF_DIR"])
     header = folder / "model_point.header.spice"
     text = Path(env["SIGNOFF_HEADER"]).read_text()
     header.write_text(header_with(header_with(text, "vdd", MODEL_VDD_V), "iload", MODEL_ILOAD_A))
-    parameters = block_parameters(header, env, folder)
+    parameters = block_parameters(run_decks(BLOCK_DECKS, header, env, folder), folder)
     write_parameters(parameters, path)
     print_parameters(parameters)
 

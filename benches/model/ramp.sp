@@ -34,7 +34,7 @@ CWC ssc 0 50f
 
 .control
 set num_threads=1
-save v(ss) v(vref) v(ramppin) v(dvdd) i(VSSAC)
+save v(ss) v(vref) v(ramppin) v(dvdd) v(vin) v(xss.xbody.doneb) i(VSSAC)
 * long enough for twice the ramp
 tran 20n 300u
 let vdh = v(dvdd)[0]/2
@@ -49,10 +49,21 @@ meas tran t98 when v(ss)=$&v98 rise=1
 let slope_v_per_us = (v90 - v10)/(t90 - t10)/1e6
 let t_ramp_us = (t98 - ten)*1e6
 let t_start_us = (t10 - ten)*1e6 - 0.1*vref_v/slope_v_per_us
+
+* the comparator stops the ramp short of VREF, and the finishing switch closes the rest
+let vinh = v(vin)[0]/2
+meas tran t_stop when v(xss.xbody.doneb)=$&vinh rise=1
+meas tran ss_stop find v(ss) at=t_stop
+let v_stop_mv = (vref_v - ss_stop)*1e3
+let ss_tau = vref_v - (vref_v - ss_stop)/exp(1)
+meas tran t_tau when v(ss)=$&ss_tau rise=1 from=t_stop
+let tau_finish_us = (t_tau - t_stop)*1e6
 echo "vref_v = $&vref_v"
 echo "slope_v_per_us = $&slope_v_per_us"
 echo "t_ramp_us = $&t_ramp_us"
 echo "t_start_us = $&t_start_us"
+echo "v_stop_mv = $&v_stop_mv"
+echo "tau_finish_us = $&tau_finish_us"
 ac lin 1 100k 100k
 * the source current flows out of its positive node
 let c_ss_pf = -imag(i(VSSAC))/(2*pi*100e3)*1e12

@@ -7,13 +7,14 @@ module wake_bench #(
   parameter real ILOAD_A,         // load at 1.2 V, as a resistor
   parameter real T_ENABLE_US,     // PD falls, and the lone ramp's RAMP_EN rises
   parameter real T_STOP_US,
-  parameter real TEMP_C,
   parameter real VIN_BIAS_OK_V,
   parameter real T_BIAS_US,
   parameter bit  BIAS_OK_RISES,
   parameter real T_SS_START_US,
   parameter real I_RAMP_UA,
   parameter real C_SS_PF,
+  parameter real V_STOP_MV,
+  parameter real TAU_FINISH_US,
   parameter real F_C_LIGHT_KHZ,
   parameter real F_C_HEAVY_KHZ,
   parameter real PM_LIGHT_DEG,
@@ -46,13 +47,14 @@ module wake_bench #(
   real ramp_ss;
 
   touna #(
-    .TEMP_C        (TEMP_C),
     .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
     .T_BIAS_US     (T_BIAS_US),
     .BIAS_OK_RISES (BIAS_OK_RISES),
     .T_SS_START_US (T_SS_START_US),
     .I_RAMP_UA     (I_RAMP_UA),
     .C_SS_PF       (C_SS_PF),
+    .V_STOP_MV     (V_STOP_MV),
+    .TAU_FINISH_US (TAU_FINISH_US),
     .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
     .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
     .PM_LIGHT_DEG  (PM_LIGHT_DEG),
@@ -77,13 +79,14 @@ module wake_bench #(
   );
 
   touna_analog #(
-    .TEMP_C        (TEMP_C),
     .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
     .T_BIAS_US     (T_BIAS_US),
     .BIAS_OK_RISES (BIAS_OK_RISES),
     .T_SS_START_US (T_SS_START_US),
     .I_RAMP_UA     (I_RAMP_UA),
     .C_SS_PF       (C_SS_PF),
+    .V_STOP_MV     (V_STOP_MV),
+    .TAU_FINISH_US (TAU_FINISH_US),
     .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
     .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
     .PM_LIGHT_DEG  (PM_LIGHT_DEG),

@@ -1,11 +1,12 @@
 module sequencer_bench #(
-  parameter real TEMP_C,
   parameter real VIN_BIAS_OK_V,
   parameter real T_BIAS_US,
   parameter bit  BIAS_OK_RISES,
   parameter real T_SS_START_US,
   parameter real I_RAMP_UA,
   parameter real C_SS_PF,
+  parameter real V_STOP_MV,
+  parameter real TAU_FINISH_US,
   parameter real F_C_LIGHT_KHZ,
   parameter real F_C_HEAVY_KHZ,
   parameter real PM_LIGHT_DEG,
