@@ -232,10 +232,20 @@ Each entry is a failure we met while building the regulator, with its cause and 
 
 ## Enable lines leave their rails at their own edges
 - Seen: in the same runs RAMP_EN dips to -83 mV (slow -40 C) to -182 mV (fast 125 C) as it rises, HANDOVER to about -60 mV, and RAMP_ENB and HANDOVERB overshoot VIN by 10 mV to 20 mV (enable_min_mv, enable_over_vin_mv).
-- Cause: inside touna_levelshift, the pull-down's gate edge reaches OUT before the weak latch PMOS lifts it.
-- Fix: none here, since touna_levelshift is outside this block; the soft-start bench prints both figures, and its row holds only the cell's own gates.
+- Cause: inside touna_levelshift, INB falls and releases XMN2 before the weak latch PMOS XMP2 has turned on; the charge that XMN2's channel returns, and that XMP2's forming channel draws, lands on OUT while nothing holds it.
+- Attempt 1: a dummy NMOS on OUT, gated by IN, to take back XMN2's charge (w = 1u, 2u, 4u; hand-run soft-start deck, fast 125 C, no mismatch): -140 mV, -108 mV, -72 mV. IN rises before INB falls, so the dummy's channel forms while XMN2 still holds OUT.
+- Attempt 2: INB's pull-down XMIN made weak and long, so that INB falls over a few ns and XMN2 holds OUT while XMP2 turns on. At w=0.15u, l = 1u, 3u, 6u, 10u and 20u gave -34, -20, -16, -15 and -14 mV, with OUT rising 3 ns to 14 ns later.
+- Attempt 3: a PMOS gate capacitor from OUT to VIN (2u x 2u, then 4u x 2u) on top of attempt 2 moved the dip by 1 mV to 2 mV only.
+- Kept: XMIN at w=0.15u l=10u. `signoff sim signoff/touna.toml softstart --corner tt --at temp=-40` (and 125 C, slow, fast), schematic, no mismatch: -4.1 mV (slow -40 C) to -14.7 mV (fast 125 C), -10.4 mV at tt 125 C. The row enable_outputs_low holds -10 mV and stays listed as unmet with the fast 125 C figure.
 
 ## Soft-start bench stopped on 'timestep too small' at the enable edges
 - Seen: 3 of 12 tt seeds stopped at the HANDOVER edge with the default step (design review). In hand-run decks of the reworked cell, 3 of 12 seeds at fast -40 C stopped there with the default step, and 2 of 30 stopped at RAMP_EN with a 5 ns maximum step while the finishing switch was a PMOS with its well on VREF.
 - Cause: not pinned down. ngspice named VREF each time, the node behind 10 kOhm that the enable edges reach through the pairs' gates and, then, that well's junctions.
 - Fix: a 5 ns maximum step in the bench, and the finishing switch an NMOS behind 260 kOhm. No run was lost in the signoff runs above (180 sampled and 9 nominal).
+- Later: at 5 ns each run took about 26 s of CPU, and the 186 runs of the ramp rows with the planted doubled C_ss ran past signoff's hour in CI. A 50 ns maximum step gives the same ramp times within 0.05 us at slow 125 C, 3 s a run, and lost no run in `signoff sim signoff/touna.toml softstart --corner tt --at temp=-40` (and 125 C, slow, fast), 186 runs.
+
+## Regulator's operating point unsolved after the new soft-start
+- Seen: in CI, quiescent read 382 uA at tt, and 11 of 90 dcerr runs and one loop run of the planted buffer fault stopped on "Transient op failed, timestep too small". The operating point fell back to its transient, which left VOUT at 1.177 V and still charging the 1 uF.
+- Cause: after HANDOVER, the tails of the soft-start's amplifier and comparator are held only by leakage; gmin stepping and source stepping then failed on the whole regulator. With the previous soft-start the same deck converged by gmin stepping.
+- Fix: XMTG and XMCG ground both tails while HANDOVER is high, which holds both pairs off with no current. `signoff sim signoff/touna.toml iq --corner tt --at iload=1e-4`: 114.9 uA; dcerr with 30 samples at tt, slow and fast: no run lost.
+
