@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -101,7 +102,10 @@ def prepare_deck(deck, netlist, header_path, netlist_path, folder, root=ROOT):
         if include:
             source = Path(root) / include.group(1)
             copy = Path(folder) / source.name
-            copy.write_text(source.read_text().replace("$ROOT", str(root)))
+            # decks run side by side and share this copy, so it is replaced whole, never rewritten in place
+            partial = copy.with_name(f".{copy.name}.{threading.get_ident()}")
+            partial.write_text(source.read_text().replace("$ROOT", str(root)))
+            os.replace(partial, copy)
             out.append(f".include {copy}")
             continue
         out.append(line.replace("$ROOT", str(root)))
