@@ -25,7 +25,10 @@ RESR cesr 0 0.01
 ILOAD vout 0 {iload}
 
 * keep the default sparse solver, since KLU breaks .noise
-.option method=gear reltol=1e-4
+* rshunt puts 10 TOhm from every node to ground, 0.36 pA at most: without it gmin and source stepping
+* failed on the whole regulator, whose idle nodes are held only by leakage, and the transient fallback
+* stopped on some corners
+.option method=gear reltol=1e-4 rshunt=1e13
 .control
 * Where Newton fails at the operating point, ngspice falls back to a short transient, and 10 us
 * leaves the loop unsettled behind Rz and Cc; 2 ms settles it. Steps of up to 10 us give the same

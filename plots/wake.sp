@@ -29,7 +29,10 @@ COUT vout cesr 1u
 RESR cesr 0 0.01
 RLOAD vout 0 {1.2/iload}
 
-.option method=gear reltol=1e-4
+* rshunt puts 10 TOhm from every node to ground, 0.36 pA at most: without it gmin and source stepping
+* failed on the whole regulator, whose idle nodes are held only by leakage, and the transient fallback
+* stopped on some corners
+.option method=gear reltol=1e-4 rshunt=1e13
 * At ss, -40 C the operating point stops on too many analog and event-driven alternations,
 * so we keep the first analog solution and let the transient settle the logic.
 .option noopalter

@@ -2,7 +2,10 @@ TOUNA model parameters: bias start-up and the input level at which BIAS_OK rises
 .include $ROOT/cells/touna_inbuf.spice
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
-.option method=gear reltol=1e-4
+* rshunt puts 10 TOhm from every node to ground, 0.36 pA at most: without it gmin and source stepping
+* failed on the whole regulator, whose idle nodes are held only by leakage, and the transient fallback
+* stopped on some corners
+.option method=gear reltol=1e-4 rshunt=1e13
 
 * VIN rises over 40 us with the enable high, so BIAS_OK marks the input level where the bias runs
 VIN vin 0 pwl(0 0 40u {vdd})

@@ -23,7 +23,10 @@ COUT vout cesr 1u
 RESR cesr 0 0.01
 ILOAD vout 0 {iload}
 
-.option method=gear reltol=1e-4
+* rshunt puts 10 TOhm from every node to ground, 0.36 pA at most: without it gmin and source stepping
+* failed on the whole regulator, whose idle nodes are held only by leakage, and the transient fallback
+* stopped on some corners
+.option method=gear reltol=1e-4 rshunt=1e13
 .csparam load = {iload}
 .control
 set num_threads=1

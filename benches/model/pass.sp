@@ -7,7 +7,10 @@ TOUNA model parameters: pass device current at the buffer's full drive, and its 
 .include $ROOT/cells/touna_buffer.spice
 .include $ROOT/cells/touna_pass.spice
 .include $ROOT/cells/touna_core.spice
-.option method=gear reltol=1e-4
+* rshunt puts 10 TOhm from every node to ground, 0.36 pA at most: without it gmin and source stepping
+* failed on the whole regulator, whose idle nodes are held only by leakage, and the transient fallback
+* stopped on some corners
+.option method=gear reltol=1e-4 rshunt=1e13
 VIN vin 0 {vdd}
 VDVDD dvdd 0 {dvdd}
 VREFSRC vref 0 0.6
