@@ -31,8 +31,9 @@ RLOAD vout 0 {1.2/iload}
 
 * rshunt puts 10 TOhm from every node to ground, 0.36 pA at most: without it the operating point in
 * power-down, where the amplifier's and the soft-start's idle nodes are held only by leakage, failed at tt
-* after small edits to the cells
-.option method=gear reltol=1e-4 rshunt=1e13
+* after small edits to the cells; reltol 1e-3 gives the figures of 1e-4 within 0.02 us and 0.001 mV (wake and
+* restart at tt) in two thirds of the time
+.option method=gear reltol=1e-3 rshunt=1e13
 * At ss, -40 C the operating point stops on too many analog and event-driven alternations,
 * so we keep the first analog solution and let the transient settle the logic.
 .option noopalter
