@@ -54,7 +54,7 @@ Review of the plan
      - serious
      - BIAS_OK from the bias, shifted to DVDD, gates the sequence and sends it back to BIAS when it falls; PD high while DVDD ramps is a condition of use.
      - late_vin_ready, late_vin_inrush and late_vin_final_level (project rows, at tt); sequence_checks (BIAS_OK lost in RAMP and ON); the reset test.
-     - With VIN late at tt, the input peak is 20.3 mA and READY follows regulation by 143.6 us. sequence_checks finds no edge off its cycle. The reset test is not built yet.
+     - With VIN late at tt, the input peak is 20.3 mA and READY follows regulation by 143.6 us. sequence_checks finds no edge off its cycle, and the reset test (logic_reset) counts no unknown output.
    * - The bias needs 13 uA to 16 uA rather than 10 uA.
      - minor
      - 15 uA carried in the current budget.
@@ -74,7 +74,7 @@ Review of the plan
      - minor
      - Benches kept short; planted faults aimed at short benches.
      - CI's own time.
-     - 20.2 minutes on 8 cores, 123 CPU-minutes, with the drawn amplifier, the temperature ends of the soft-start and amplifier rows and two planted faults.
+     - 19.8 minutes on 8 cores and 97 CPU-minutes in the latest CI run, with the drawn amplifier, 30 mismatch samples of the ramp rows at every corner and seven planted faults; the whole-circuit transients dominate it.
 
 Review of the first cut
 -----------------------
@@ -123,3 +123,73 @@ Review of the first cut
      - The pair is split 1:4 with a 30 uA tail and 4:3 recycling mirrors; the amplifier's rows run at -40 C, 27 C and 125 C.
      - ota_noise_white, ota_noise_1k, ota_gain_low, ota_gain_high (touna_ota, extracted).
      - White noise at most 13.5 nV/rtHz and 1 kHz noise at most 87.3 nV/rtHz over the nine points. The new split first lowered the PSRR at fast to 51.8 dB; the DC path M3c was widened, and PSRR is 62.1 dB or more.
+
+Review of the design as landed
+------------------------------
+
+This table holds the faults found in the design as landed, from its sources and from short runs on copies at single corners, each with its fix and the run that now covers it. Figures named as the CI run's come from the latest `make test` in a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 24 20 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - The model bench drew its 2% band around the run's own final output, so a model settling at 1.140 V (ERR_PCT = -5) or 0.300 V (-75) passed with a wake-up of about 116.5 us; with the BIAS_OK reference fault the bias deck found no crossing and the bench stopped, which the faults check counts as a crash.
+     - serious
+     - The model bench and the wake, restart and late-VIN decks time to the last sample outside 2% of the final output or outside 1.176 V to 1.224 V, whichever is later, and an output that never enters the band gives the run's end less the enable time. The model's final output has a row. The bias deck reports a BIAS_OK that never rose, and the model then runs with BIAS_OK withheld.
+     - model_wake, model_final_level (project row); the planted fault bias_ok_reference_short on model_wake.
+     - In the CI run the model's final output is 1.1994 V to 1.2004 V, and the faults check reports bias_ok_reference_short caught on model_wake: with BIAS_OK withheld the model's output never enters the band and the figure is 295 us.
+   * - The sequencer's bench ran the model on typed-in tt figures, so no change of a circuit reached it; fed the block runs' figures of the doubled C_ss, it failed 45 of its checks.
+     - serious
+     - The logic bench runs the model bench's block decks at its corner and passes every parameter; the model has no defaults. The bench's own timing checks follow the parameters.
+     - logic_bench (tt) and logic_bench_corners (project row, tt, slow and fast); the planted fault softstart_capacitor_logic on logic_bench.
+     - In the CI run logic_bench_corners counts 0 failures of 719 checks at tt, slow and fast, and the faults check reports softstart_capacitor_logic caught (53 failures at tt in `signoff sim signoff/touna.toml logic --corner tt` on a patched copy, with the model's new ramp law).
+   * - model_parameters had no test, and most of its mapping moved no figure; a negative ramp start was clamped to 0.
+     - serious
+     - A known-answer test gives every deck's figure a distinct value and checks that each lands on its own key; a negative ramp start fails.
+     - The unit tests (`make unit`).
+     - 75 unit tests pass in the CI run.
+   * - KILL in the soft-start dipped 0.14 V to 0.18 V below ground at RAMP_EN, which put up to 3.78 V across the start-up PMOS's gate at 3.6 V.
+     - minor
+     - KILL is gone with the new soft-start (ramp row below). HOLD, a late copy of RAMP_ENB, lets go of GATE, CO and CD only once they are driven. The level shifters' outputs dipped on their own, RAMP_EN to -182 mV at fast 125 C; INB now falls slowly inside touna_levelshift, so XMN2 holds OUT while the latch turns.
+     - softstart_gate_low and enable_outputs_low (project rows, at least -10 mV, -40 C and 125 C at every corner).
+     - In the CI run the cell's lowest gate is -4.3 mV (fast 125 C). The enable lines reach -14.7 mV at fast 125 C and -10.4 mV at tt 125 C, so enable_outputs_low stays listed as unmet in signoff/pending after three attempts (Design failures, "Enable lines leave their rails at their own edges").
+   * - The specification asks for LU.b and the wide-metal spacing to be measured by a script of the project's own as well; nothing was written and no file said so.
+     - minor
+     - The README says that signoff's DRC runs the kit's decks with both rules, and that the project writes no check that signoff makes, so no such script exists.
+     - signoff's drc on touna_ota.
+     - The DRC log lists LU.b, M1.e to M5.i, TM2.b and TM2.bR among the rules run, with no violation (`signoff run signoff/touna_ota.toml --only drc`).
+   * - The soft-start ramp met its window only without mismatch: with 12 seeds, 4 of 12 above 130 us at slow and 3 of 12 below 85 us at fast, and 3 of 12 tt seeds stopped on "timestep too small" at HANDOVER.
+     - serious
+     - One strongly inverted copy from VIN (XMD against XMR, l = 100 um) replaces the three weakly inverted copies; a comparator stops the ramp 2 mV to 5 mV below VREF and a switch through 260 kOhm closes the rest. The bench runs with a 50 ns maximum step.
+     - ramp_time, ramp_reference_current and handover_resistance with 30 mismatch samples at -40 C and 125 C at every corner.
+     - In the CI run, 186 runs with none lost: 105.5 us to 106.8 us at tt, 127.7 us to 128.9 us at slow and 85.8 us to 87.1 us at fast.
+   * - The power-down bench read its current with the output still at 1.173 V, 8.6 ms of discharge away, so the pass device did not see the whole input.
+     - serious
+     - The bench empties the output through its own switch before it measures, and a row holds the output below 10 mV while the current is read.
+     - power_down, power_down_discharged (project row).
+     - In the CI run VOUT is 3.8 uV while the current is read, and the power-down current is 0.390 uA at fast.
+   * - Circuit fault one (the doubled C_ss) doubled the model's own ramp but no row read it.
+     - serious
+     - The model bench runs the model's soft-start alone and prints its ramp time under a row with the ramp window.
+     - model_ramp_time (project row); the planted fault softstart_capacitor_model_ramp.
+     - In the CI run the model's ramp is 106.6, 128.3 and 87.4 us at tt, slow and fast, against 105.5 us to 106.8 us, 127.7 us to 128.9 us and 85.8 us to 87.1 us on transistors, and the faults check reports softstart_capacitor_model_ramp caught.
+   * - The documents gave the 10 kOhm source 8.1 uVrms and called the divider's share small.
+     - minor
+     - The noise bench sums each share from the individual noise sources of the amplifier, the reference source and the divider, and the documents take their breakdown from it.
+     - noise; noise_share_sum (project row, the sum of every source against the bench's total).
+     - At tt the shares are 15.5 uVrms (amplifier), 7.7 uVrms (reference source) and 7.3 uVrms (divider) of 18.8 uVrms, and the sum of every source meets the bench's total within 0.1% at each corner (CI run).
+   * - Benches loaded blocks with other than their next stage (the start-up bench and the model's bias deck with 16 PMOS and 12 NMOS units, the amplifier's fixture with an ideal Rz and Cc), the derived supply current was a typed figure, and the sequencer bench's clock came through 1 kOhm.
+     - serious
+     - The bias is loaded with the regulator's 22 PMOS units and one NMOS unit; the amplifier's fixture loads EAO with touna_comp, the follower and the pass device; the supply current is summed from the devices on VIN; the clock and PD come through 10 kOhm.
+     - bias_startup_time, bias_startup_current; the amplifier's four rows; sequence_checks; `signoff sim signoff/touna.toml ota_derived --schematic` (no row).
+     - In the CI run the bias starts in 0.058 us to 0.072 us under its real load, the amplifier's rows are met on its extracted layout with the real load, the derived supply current is 44.9 uA at tt (`signoff sim signoff/touna.toml ota_derived --schematic`, no row), and sequence_checks counts 0 edges off their cycle.
+   * - The loop had about 10 dB of gain margin at slow, 10 mA (9.2 dB at the sf, -40 C, 2.7 V, wcs, 100 mOhm crossing), with the 10 mA crossover at 1.48 MHz against a plan of 0.6 MHz; no row read gain margin.
+     - serious
+     - The loop bench prints the gain margin and a row holds it. Rz is 200 kOhm of rppd, whose spread is far smaller than rhigh's, with Cc kept at 150 pF.
+     - gain_margin (project row, 100 uA, 1 mA and 10 mA, both ESR values, every corner); phase_margin, psrr, noise, the error and wake rows.
+     - In the CI run the least gain margin is 16.9, 16.5 and 17.5 dB at tt, slow and fast, the least phase margin 78.1, 82.8 and 70.0 degrees, and the 10 mA crossover 713, 743 and 643 kHz. PSRR, noise, error and wake rows are met at every corner.

@@ -11,11 +11,11 @@ The datasheet, doc/datasheet.md, has the block diagram, the pins, the conditions
 | cell | what it is |
 |---|---|
 | touna_bias | constant-gm bias with rppd degeneration, start-up branch, power-down of every branch, BIAS_OK on DVDD |
-| touna_ota | modified recycling folded cascode OTA, 46.8 uA, Gm_eff about 390 uS, derived and drawn in the note "touna_ota: error amplifier" |
-| touna_comp | Rz (rhigh, 300 kOhm) in series with Cc (cap_cmim, 150 pF) from EAO to VIN |
+| touna_ota | modified recycling folded cascode OTA, 45 uA, Gm_eff about 390 uS, derived and drawn in the note "touna_ota: error amplifier" |
+| touna_comp | Rz (rppd, 200 kOhm) in series with Cc (cap_cmim, 150 pF) from EAO to VIN |
 | touna_buffer | PMOS source follower from EAO to PG, 20 uA; EAO and PG held at VIN and the drain open while RAMP_EN is low |
 | touna_pass | pass PMOS (3.2 mm), rppd divider of 2 x 15 kOhm, Cff of 60 pF |
-| touna_softstart | VREF plus a PTAT offset held across 660 kOhm of rppd, copied into C_ss (34 pF) from VREF; HANDOVER switch |
+| touna_softstart | VREF plus a PTAT offset held across 670 kOhm of rppd, one strongly inverted copy of that current from VIN into C_ss (34 pF), a comparator that stops it 2 mV to 5 mV below VREF, a 260 kOhm switch that closes the rest; HANDOVER switch |
 | touna_levelshift | DVDD to VIN shifter, no static current, off when DVDD is absent |
 | touna_inbuf | two-inverter input stage on DVDD |
 | touna_core, touna | the wiring of the blocks; touna adds the input stages and the sequencer |
@@ -30,43 +30,55 @@ The figures are from the CI run (`make test`, which runs `signoff run` on signof
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
-| VOUT after wake-up, 100 uA | 1.199 V | 1.199 V | 1.200 V | 1.176 V to 1.224 V | function, function_typical |
-| wake-up to within 2%, 10 mA, 2.7 V | 118.2 us | 142.1 us | 97.4 us | at most 200 us | wake |
-| VOUT at the end of that run | 1.200 V | 1.199 V | 1.200 V | 1.176 V to 1.224 V | wake_final_level (project) |
-| READY after the output is within 2%, 100 uA | 143.7 us | 119.7 us | 164.6 us | at least 0 | ready_after_regulation |
-| peak input current at wake-up, 10 mA, 2.7 V | 20.3 mA | 18.2 mA | 23.0 mA | at most 30 mA | inrush (stretch) |
-| soft-start ramp, 0 to 98% of VREF, -40 C and 125 C | 106.3, 106.2 us | 128.9, 128.4 us | 86.1, 86.0 us | 85 us to 130 us | ramp_time (project) |
-| HANDOVER resistance, -40 C and 125 C | 67, 125 Ohm | 90, 181 Ohm | 58, 106 Ohm | at most 1 kOhm | handover_resistance (project) |
-| soft-start loop phase margin, worst of -40 C and 125 C | 76.9 deg | 78.0 deg | 75.6 deg | at least 45 deg | softstart_pm (project) |
-| VOUT step at HANDOVER, 10 mA, 2.7 V | 2.2 mV | 2.9 mV | 2.3 mV | | |
+| VOUT after wake-up, 100 uA | 1.1992 V | 1.1995 V | 1.1997 V | 1.176 V to 1.224 V | function, function_typical |
+| wake-up to within 2% and within 1.176 V to 1.224 V, 10 mA, 2.7 V | 118.3 us | 140.3 us | 99.0 us | at most 200 us | wake |
+| VOUT at the end of that run | 1.1997 V | 1.1994 V | 1.2004 V | 1.176 V to 1.224 V | wake_final_level (project) |
+| READY after the output is within 2%, 100 uA | 143.7 us | 121.3 us | 163.0 us | at least 0 | ready_after_regulation |
+| peak input current at wake-up, 10 mA, 2.7 V | 21.7 mA | 19.6 mA | 24.4 mA | at most 30 mA | inrush (stretch) |
+| soft-start ramp, 0 to 98% of VREF, 30 samples at -40 C and at 125 C | 105.5 to 106.8 us | 127.7 to 128.9 us | 85.8 to 87.1 us | 85 us to 130 us | ramp_time (project) |
+| current drawn from VREF during the ramp, same samples | at most 0.022 uA | at most 0.016 uA | at most 0.027 uA | at most 0.5 uA | ramp_reference_current (project) |
+| HANDOVER resistance, -40 C and 125 C, worst sample | 68, 128 Ohm | 92, 185 Ohm | 59, 108 Ohm | at most 1 kOhm | handover_resistance (project) |
+| lowest soft-start gate, -40 C to 125 C | -3.9 mV | -3.7 mV | -4.3 mV | at least -10 mV | softstart_gate_low (project) |
+| lowest enable line at its own edge, -40 C to 125 C | -10.4 mV | -6.4 mV | -14.7 mV | at least -10 mV | enable_outputs_low (project, unmet) |
+| soft-start loop phase margin, worst of -40 C and 125 C | 63.4 deg | 68.1 deg | 57.5 deg | at least 45 deg | softstart_pm (project) |
+| VOUT step at HANDOVER, 10 mA, 2.7 V | -0.08 mV | +0.38 mV | -0.06 mV | | |
 | output noise, 10 Hz to 100 kHz, 10 mA | 18.8 uVrms | 16.9 uVrms | 21.3 uVrms | at most 40 uVrms | noise |
-| output spot noise at 10 kHz, 10 mA | 56.7 nV/rtHz | 51.3 nV/rtHz | 64.2 nV/rtHz | at most 100 nV/rtHz | spot_noise (stretch) |
-| PSRR at 1 kHz, 10 mA, 2.7 V | 62.6 dB | 62.1 dB | 62.7 dB | at least 50 dB | psrr |
-| output error, 3 sigma of 30 mismatch samples, over line and load | -0.40% to +0.30% | -0.43% to +0.28% | -0.35% to +0.36% | within 2% | error_low, error_high |
-| phase margin, least over 100 uA to 10 mA and both ESR values | 75.3 deg | 56.7 deg | 69.0 deg | at least 45 deg | phase_margin |
-| crossover at 100 uA and at 10 mA, ESR 10 mOhm | 29.4 kHz, 1.10 MHz | 45.4 kHz, 1.48 MHz | 15.6 kHz, 621 kHz | | |
-| EAO above 0.8 V, least over line, load and mismatch | | 56 mV | | at least 0 | dcerr_eao_low_margin (project) |
-| EAO below VIN - 0.9 V, least over line, load and mismatch | | | 54 mV | at least 0 | dcerr_eao_high_margin (project) |
+| its shares: amplifier, VREF's source, divider | 15.5, 7.7, 7.3 uVrms | 14.0, 6.7, 6.7 uVrms | 17.5, 9.0, 8.0 uVrms | sum within 3% of the total | noise_share_sum (project) |
+| output spot noise at 10 kHz, 10 mA | 57.1 nV/rtHz | 51.7 nV/rtHz | 64.1 nV/rtHz | at most 100 nV/rtHz | spot_noise (stretch) |
+| PSRR at 1 kHz, 10 mA, 2.7 V | 62.5 dB | 62.0 dB | 62.7 dB | at least 50 dB | psrr |
+| output error, 3 sigma of 30 mismatch samples, over line and load | -0.72% to +0.48% | -0.75% to +0.45% | -0.66% to +0.54% | within 2% | error_low, error_high |
+| phase margin, least over 100 uA to 10 mA and both ESR values | 78.1 deg | 82.8 deg | 70.0 deg | at least 45 deg | phase_margin |
+| gain margin, same | 16.9 dB | 16.5 dB | 17.5 dB | at least 10 dB | gain_margin (project) |
+| crossover at 100 uA and at 10 mA, ESR 10 mOhm | 20.1 kHz, 713 kHz | 22.6 kHz, 743 kHz | 16.0 kHz, 643 kHz | | |
+| EAO above 0.8 V, least over line, load and mismatch | | 55 mV | | at least 0 | dcerr_eao_low_margin (project) |
+| EAO below VIN - 0.9 V, least over line, load and mismatch | | | 55 mV | at least 0 | dcerr_eao_high_margin (project) |
 | quiescent current, 100 uA load | 114.9 uA | | | at most 150 uA | quiescent |
-| power-down input current | | | 0.30 uA | at most 2 uA | power_down |
-| bias start-up to 95% | 0.052 us | 0.061 us | 0.066 us | at most 10 us | bias_startup_time |
+| power-down input current, output emptied | | | 0.39 uA | at most 2 uA | power_down |
+| VOUT while that current is read | | | 3.8 uV | at most 10 mV | power_down_discharged (project) |
+| bias start-up to 95% | 0.058 us | 0.068 us | 0.072 us | at most 10 us | bias_startup_time |
+| READY after the output is within 2%, restart after 100 us of power-down, 100 uA | 127.0 us | 95.5 us | 154.6 us | at least 0 | ready_after_restart (project) |
+| VIN 300 us after DVDD: READY after regulation, peak input current, 10 mA | 144.0 us, 21.7 mA | | | at least 0, at most 30 mA | late_vin_ready, late_vin_inrush (project) |
 | amplifier gain, EAO at 0.8 V, worst of -40 C, 27 C and 125 C | 98.4 dB | 102.3 dB | 94.7 dB | at least 80 dB | ota_gain_low (project) |
 | amplifier gain, EAO at VIN - 0.9 V, same | 100.3 dB | 110.1 dB | 91.4 dB | at least 80 dB | ota_gain_high (project) |
-| amplifier white input noise, same | 12.3 nV/rtHz | 13.5 nV/rtHz | 11.3 nV/rtHz | at most 15 nV/rtHz | ota_noise_white (project) |
+| amplifier white input noise, same | 12.3 nV/rtHz | 13.5 nV/rtHz | 11.4 nV/rtHz | at most 15 nV/rtHz | ota_noise_white (project) |
 | amplifier input noise at 1 kHz, same | 84.6 nV/rtHz | 87.3 nV/rtHz | 82.0 nV/rtHz | at most 100 nV/rtHz | ota_noise_1k (project) |
 | amplifier area, drawn | 8187 um² | | | | |
-| real-number model's wake-up, 10 mA, 2.7 V, parameters from the model bench's block runs | 116.3 us | 139.2 us | 96.9 us | at most 200 us | model_wake |
-| model's wake-up against the transistors', same point | -1.6% | -2.0% | -0.5% | within 10% | model_wake_agreement |
-| sequencer bench around the model (typical parameters), failed checks of 717 | 0 | | | 0 | logic_bench |
+| real-number model's wake-up, 10 mA, 2.7 V, parameters from the model bench's block runs | 118.1 us | 139.9 us | 98.9 us | at most 200 us | model_wake |
+| model's wake-up against the transistors', same point | -0.21% | -0.33% | -0.10% | within 10% | model_wake_agreement |
+| model's VOUT at the end of that run | 1.1997 V | 1.1994 V | 1.2004 V | 1.176 V to 1.224 V | model_final_level (project) |
+| model's ramp, 0 to 98% of VREF | 106.6 us | 128.3 us | 87.4 us | 85 us to 130 us | model_ramp_time (project) |
+| sequencer bench around the model, failed checks of 719, parameters from the corner's block runs | 0 | 0 | 0 | 0 | logic_bench (tt), logic_bench_corners (project) |
 | reset test in Icarus, unknown outputs | 0 | | | 0 | logic_reset |
+| sequencer's edges off their cycle in d_cosim | 0 | | | 0 | sequence_checks (project) |
 | sequencer's worst setup slack, cells' slow and fast corners, 5% derate | 8.80 ns | | | at least 0 | flow_setup |
 | sequencer's worst hold slack, same | 0.123 ns | | | at least 0 | flow_hold |
 | sequencer's routing violations | 0 | | | 0 | flow_violations |
 
-The EAO window rows give the corner where each margin is least; at the other corners it is larger. The sequencer's rows have no analog corner: its bench runs the model with its typical parameters, and the flow times the standard cells' own corners. Every other built row of both configurations is met at all three corners. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). signoff notes that several benches reach some of their operating points only through ngspice's transient fallback; the operating-point rows hold VOUT within 2% at each of them. The CI run took 27.1 minutes on 8 cores, building the sequencer library and the amplifier's GDS first; its planted faults took 11.7 of them. Its CPU time was not measured.
+The EAO window rows give the corner where each margin is least; at the other corners it is larger. The flow times the standard cells' own corners, and the reset test and sequence_checks have no analog corner. Every other built row of both configurations is met at all three corners, except enable_outputs_low. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). Every bench that solves the whole regulator sets 10 TOhm shunts from each node to ground, without which its operating point failed on some corners (design failures note). The CI run took 19.8 minutes on 8 cores and 97 CPU-minutes (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME), building the sequencer library and the amplifier's GDS first: the regulator's rows took 9.5 minutes, its planted faults 9.9, and the amplifier's configuration under a minute.
 
-Two items are open in signoff/pending:
-- Circuit fault one, which must move the model's wake-up past its row. HANDOVER comes at a count and bounds the wake-up near 166 us, so no slip that we tried gets past 200 us with a figure. C_ss drawn twice as long moves the model's wake-up to 163.1 us at tt (164.5 us on transistors), and a BIAS_OK that never rises stops the wake-up, which the faults check counts as a crash. Both stay planted as listed misses, and the attempts are in the design failures note.
+Three items are open in signoff/pending:
+- Circuit fault one, which must move the model's wake-up past its row. HANDOVER comes at a count and bounds the wake-up near 166 us, so the doubled C_ss moves the model's wake-up only to about 163 us. It stays planted as a listed miss on model_wake; the same patch is caught on the transistors' ramp row, on the model's ramp row and by the sequencer's bench. The planted BIAS_OK fault is caught on model_wake.
+- The enable lines' dip at their own edges, -14.7 mV at fast 125 C against -10 mV, after three attempts on the level shifter.
 - VIN rising slowly with PD low, for which the condition of use in the datasheet stands in.
 
 ### Accuracy
@@ -79,7 +91,7 @@ The output error is judged by the error rows, whose 30 mismatch samples at each 
 | amplifier random offset, 3 sigma | 0.7% | 0.33% (2.0 mV at the input) | derived from the operating point, schematic (`signoff sim signoff/touna.toml ota_derived --schematic`) |
 | divider R1/R2 mismatch, 3 sigma | 0.3% | 0.34% (ratio sigma 0.23%) | a 20-seed run of the two resistors by hand outside CI, schematic |
 | line 2.7 V to 3.6 V and load 100 uA to 10 mA | 0.3% | inside the total below | error bench |
-| total, 3 sigma about the mean | 2% | -0.43% to +0.36% | error rows, CI run |
+| total, 3 sigma about the mean | 2% | -0.75% to +0.54% | error rows, CI run |
 
 The divider's mismatch is a little above its share, and the total keeps a wide margin, so the divider keeps its 114 um² a resistor.
 

@@ -6,11 +6,11 @@ TOUNA is a linear regulator hard macro on IHP SG13G2 for the analog and clock ra
 
 - 18.8 uVrms of output noise from 10 Hz to 100 kHz at 10 mA (typical), 21.3 uVrms at most over the corners.
 - 62 dB of PSRR at 1 kHz and 10 mA, at 2.7 V input.
-- Output within -0.43% to +0.36% of 1.2 V over line, load and the three corners, at 3 sigma of mismatch, untrimmed.
-- Stable from 100 uA to 10 mA with 1 uF and 10 mOhm to 100 mOhm of ESR: at least 56.7 degrees of phase margin.
-- Wake-up to within 2% in 97 us to 142 us at 10 mA, with at most 23 mA drawn from VIN.
-- 115 uA of quiescent current; 0.3 uA at most in power-down.
-- A real-number SystemVerilog model for chip simulation, whose wake-up agrees with the transistors' within 2.1% at each corner.
+- Output within -0.75% to +0.54% of 1.2 V over line, load and the three corners, at 3 sigma of mismatch, untrimmed.
+- Stable from 100 uA to 10 mA with 1 uF and 10 mOhm to 100 mOhm of ESR: at least 70.0 degrees of phase margin and 16.5 dB of gain margin.
+- Wake-up to within 2% in 99 us to 140 us at 10 mA, with at most 24.4 mA drawn from VIN.
+- 115 uA of quiescent current; 0.39 uA at most in power-down.
+- A real-number SystemVerilog model for chip simulation, whose wake-up agrees with the transistors' within 0.4% at each corner.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ TOUNA is a linear regulator hard macro on IHP SG13G2 for the analog and clock ra
                                  └── BIAS_OK <── constant-gm bias ─> OTA, buffer and soft-start currents
 ```
 
-The sequencer holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, and runs the soft-start for 150 cycles: a 0.2 uA copy of a current set by VREF across rppd charges C_ss from 0 V to VREF, and the amplifier makes VOUT follow 2 SS. HANDOVER then ties the amplifier's input to VREF, and READY rises 100 cycles later. If BIAS_OK falls, the sequencer returns to waiting for the bias with the soft-start discharged.
+The sequencer holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, and runs the soft-start for 150 cycles: a 0.2 uA copy, drawn from VIN, of a current set by VREF across rppd charges C_ss from 0 V; a comparator stops it 2 mV to 5 mV below VREF, a switch through 260 kOhm closes the rest, and the amplifier makes VOUT follow 2 SS. HANDOVER then ties the amplifier's input to VREF, and READY rises 100 cycles later. If BIAS_OK falls, the sequencer returns to waiting for the bias with the soft-start discharged.
 
 ## Pins
 
@@ -45,7 +45,7 @@ The sequencer holds everything off while PD is 1. After PD falls it enables the 
 
 - PD must be 1 while DVDD ramps, because the sequencer has no power-on reset of its own.
 - PD must be 1 whenever VIN is below 2.7 V, including after a loss of VIN. BIAS_OK only says that the bias current flows, which happens from 0.8 V to 1.0 V of VIN (the model bench's bias runs), so with PD low a slowly rising VIN can bring READY up before the output regulates.
-- VREF comes from a source of about 10 kOhm. Its noise reaches the output doubled: a 10 kOhm source alone gives 8.1 uVrms of the 18.8 uVrms.
+- VREF comes from a source of about 10 kOhm. Its noise reaches the output doubled: at tt a 10 kOhm source gives 7.7 uVrms of the 18.8 uVrms (noise shares below).
 
 ## Recommended operating conditions
 
@@ -66,32 +66,42 @@ Every figure here is from the CI run of `make test`, which runs `signoff run sig
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| output voltage after wake-up | 100 uA | 1.1993 | 1.1993 | 1.1997 | V |
-| output error, 3 sigma about the mean | 2.7 V to 3.6 V, 100 uA to 10 mA, 30 samples a corner | -0.43 | | +0.36 | % |
+| output voltage after wake-up | 100 uA | 1.1992 | 1.1992 | 1.1997 | V |
+| output error, 3 sigma about the mean | 2.7 V to 3.6 V, 100 uA to 10 mA, 30 samples a corner | -0.75 | | +0.54 | % |
 | output noise, 10 Hz to 100 kHz | 10 mA | 16.9 | 18.8 | 21.3 | uVrms |
-| output spot noise at 10 kHz | 10 mA | 51.3 | 56.7 | 64.2 | nV/rtHz |
-| PSRR at 1 kHz | 10 mA, 2.7 V | 62.1 | 62.6 | 62.7 | dB |
-| phase margin, least over load and ESR | 100 uA to 10 mA, 10 mOhm and 100 mOhm | 56.7 | 75.3 | | deg |
-| loop crossover | 100 uA, 10 mOhm | 15.6 | 29.4 | 45.4 | kHz |
-| loop crossover | 10 mA, 10 mOhm | 0.62 | 1.10 | 1.48 | MHz |
-| wake-up, PD falling to VOUT within 2% | 10 mA, 2.7 V | 97.4 | 118.2 | 142.1 | us |
-| soft-start ramp, 0 to 98% of VREF | -40 C and 125 C at each corner | 86.0 | 106.3 | 128.9 | us |
-| READY after VOUT is within 2% | 100 uA | 119.7 | 143.7 | 164.6 | us |
-| peak input current at wake-up | 10 mA, 2.7 V | 18.2 | 20.3 | 23.0 | mA |
-| VOUT step at HANDOVER | 10 mA, 2.7 V | 2.2 | 2.2 | 2.9 | mV |
-| VREF current during the ramp | -40 C and 125 C | 0.28 | | 0.35 | uA |
+| output spot noise at 10 kHz | 10 mA | 51.7 | 57.1 | 64.1 | nV/rtHz |
+| PSRR at 1 kHz | 10 mA, 2.7 V | 62.0 | 62.5 | 62.7 | dB |
+| phase margin, least over load and ESR | 100 uA to 10 mA, 10 mOhm and 100 mOhm | 70.0 | 78.1 | | deg |
+| gain margin, least over load and ESR | same | 16.5 | 16.9 | | dB |
+| loop crossover | 100 uA, 10 mOhm | 16.0 | 20.1 | 22.6 | kHz |
+| loop crossover | 10 mA, 10 mOhm | 643 | 713 | 743 | kHz |
+| wake-up, PD falling to VOUT within 2% and within 1.176 V to 1.224 V | 10 mA, 2.7 V | 99.0 | 118.3 | 140.3 | us |
+| soft-start ramp, 0 to 98% of VREF | -40 C and 125 C, 30 samples each, at each corner | 85.8 | | 128.9 | us |
+| READY after VOUT is within 2% | 100 uA | 121.3 | 143.7 | 163.0 | us |
+| peak input current at wake-up | 10 mA, 2.7 V | 19.6 | 21.7 | 24.4 | mA |
+| VOUT step at HANDOVER | 10 mA, 2.7 V | -0.08 | -0.08 | +0.38 | mV |
+| VREF current during the ramp | -40 C and 125 C, 30 samples each | 0.005 | | 0.027 | uA |
 | quiescent current, VIN current less load | 100 uA, tt only | | 114.9 | | uA |
-| power-down input current | fast, 3.6 V, 125 C | | | 0.30 | uA |
-| bias start-up, enable to 95% of its current | | 0.052 | 0.052 | 0.066 | us |
+| power-down input current, output emptied | fast, 3.6 V, 125 C | | | 0.39 | uA |
+| bias start-up, enable to 95% of its current | | 0.058 | 0.058 | 0.072 | us |
+
+Output noise by source, from the noise bench's sums of the individual noise sources at 10 mA (CI run):
+
+| share | tt | slow | fast | unit |
+|---|---|---|---|---|
+| error amplifier | 15.50 | 13.98 | 17.54 | uVrms |
+| VREF's 10 kOhm source | 7.71 | 6.68 | 9.01 | uVrms |
+| divider R1 and R2 | 7.28 | 6.69 | 8.03 | uVrms |
+| the noise bench's total | 18.81 | 16.91 | 21.32 | uVrms |
 
 Two figures come from other runs, both at tt only, with the same netlists:
 
 | parameter | conditions | value | unit | run |
 |---|---|---|---|---|
-| load step, undershoot and overshoot | 100 uA to 10 mA and back, 1 us edges, 3.3 V, 10 mOhm | -5.5, +5.1 | mV | `make plots`, bench plot_loadstep |
-| load step, settling to 0.1% | same | 70 | us | `make plots`, bench plot_loadstep |
+| load step, undershoot and overshoot | 100 uA to 10 mA and back, 1 us edges, 3.3 V, 10 mOhm | -7.95, +7.01 | mV | `make plots`, bench plot_loadstep |
+| load step, settling to 0.1% | same | 60.7, 61.9 | us | `make plots`, bench plot_loadstep |
 
-After a load step the output returns to within 1% at once and to within 0.1% in about 70 us. The slow tail is the doublet of Rz and Cc (300 kOhm, 150 pF, a zero at 3.5 kHz) below the crossover.
+After a load step the output never leaves 1% and is back within 0.1% in about 61 us. The slow tail is the doublet of Rz and Cc (200 kOhm of rppd, 150 pF, a zero near 5.3 kHz at tt) below the crossover.
 
 ## Typical curves
 
@@ -127,7 +137,7 @@ The sequencer, rtl/touna_seq.sv, is synthesisable SystemVerilog. It goes through
 | standard cells, of them flip-flops | 117, 18 | the flow's reports of the same run |
 | cell area, core | 1,818 um², 5,309 um² | the flow's reports of the same run |
 
-Its self-checking bench around the model (717 checks) and its reset test in Icarus both pass; doc/logic.md lists their cases.
+Its self-checking bench around the model (719 checks, with the model's parameters from block runs at tt, slow and fast) and its reset test in Icarus pass in the CI run; the note "Sequencer bench and reset test" lists their cases.
 
 ## Using the model
 
@@ -137,44 +147,53 @@ model/touna.sv is a real-number model of the macro for chip simulation. Module `
 iverilog -g2012 rtl/touna_seq.sv model/touna_analog.sv model/touna.sv your_bench.sv
 ```
 
-It runs in time steps of 10 ns (STEP_NS). Each parameter has its unit in its name, and its default is the typical corner's:
+The model has no defaults: every parameter must be given, and Icarus stops on one that is missing. Each has its unit in its name. We take them from the model bench's block simulations at the corner that the chip's simulation wants; the columns below are those of the CI run, at 2.7 V and 10 mA, at each corner's temperature. The sequencer's bench passes the same set at each corner (`python3 benches/model/model_bench.py parameters FILE` under `signoff sim signoff/touna.toml logic`).
+
+```
+iverilog -g2012 -s your_bench -P your_bench.VIN_BIAS_OK_V=0.913 ... rtl/touna_seq.sv model/touna_analog.sv model/touna.sv your_bench.sv
+```
 
 | parameter | meaning | tt | slow | fast |
 |---|---|---|---|---|
-| VIN_BIAS_OK_V | VIN above which the bias runs | 0.922 | 1.017 | 0.781 |
-| T_BIAS_US | BIAS_EN to BIAS_OK | 0.095 | 0.084 | 0.112 |
-| T_SS_START_US | RAMP_EN to the ramp's current | 2.26 | 2.84 | 1.44 |
-| I_RAMP_UA | ramp current into C_ss | 0.204 | 0.181 | 0.231 |
-| C_SS_PF | soft-start capacitance with its load | 34.2 | 37.5 | 30.8 |
-| F_C_LIGHT_KHZ | loop crossover at 100 uA | 28.6 | 45.4 | 15.3 |
-| F_C_HEAVY_KHZ | loop crossover at 10 mA | 1067 | 1479 | 592 |
-| PM_LIGHT_DEG | loop phase margin at 100 uA | 87.0 | 94.5 | 68.5 |
-| PM_HEAVY_DEG | loop phase margin at 10 mA | 75.8 | 56.7 | 95.0 |
+| VIN_BIAS_OK_V | VIN above which the bias runs | 0.913 | 1.012 | 0.781 |
+| T_BIAS_US | BIAS_EN to BIAS_OK | 0.097 | 0.086 | 0.114 |
+| BIAS_OK_RISES | 0 for a bias whose BIAS_OK never rises | 1 | 1 | 1 |
+| T_SS_START_US | RAMP_EN to the ramp's current | 5.00 | 5.04 | 5.08 |
+| I_RAMP_UA | ramp current into C_ss | 0.198 | 0.179 | 0.221 |
+| C_SS_PF | soft-start capacitance with its load | 34.3 | 37.6 | 30.9 |
+| V_STOP_MV | VREF less SS where the comparator stops the ramp | 1.77 | 1.38 | 2.77 |
+| TAU_FINISH_US | time constant of the finishing switch on C_ss | 9.03 | 10.6 | 7.66 |
+| F_C_LIGHT_KHZ | loop crossover at 100 uA | 19.6 | 22.6 | 15.6 |
+| F_C_HEAVY_KHZ | loop crossover at 10 mA | 689 | 743 | 613 |
+| PM_LIGHT_DEG | loop phase margin at 100 uA | 77.6 | 82.8 | 69.6 |
+| PM_HEAVY_DEG | loop phase margin at 10 mA | 88.0 | 82.8 | 93.7 |
 | ERR_PCT | untrimmed output error, 10 mA, 2.7 V | -0.02 | -0.05 | +0.03 |
 | IQ_UA | quiescent current at 10 mA, 2.7 V | 112.6 | 88.3 | 157.2 |
-| IPD_UA | power-down input current at 2.7 V | 0.0003 | 0.0002 | 0.27 |
-| I_PASS_MAX_MA | pass device current at the buffer's full drive, VOUT at 1.2 V | 190.6 | 145.4 | 221.2 |
-| R_PASS_OHM | pass device in dropout, at the buffer's full drive | 2.64 | 2.93 | 2.58 |
+| IPD_UA | power-down input current at 2.7 V | 0.0003 | 0.00002 | 0.32 |
+| I_PASS_MAX_MA | pass device current at the buffer's full drive, VOUT at 1.2 V | 190.6 | 154.7 | 221.2 |
+| R_PASS_OHM | pass device in dropout, at the buffer's full drive | 2.64 | 2.86 | 2.58 |
+| C_OUT_UF | output capacitor | 1 | 1 | 1 |
+| STEP_NS | the model's time step | 10 | 10 | 10 |
 
-The columns are the model bench's block simulations in the CI run, at 2.7 V and 10 mA, at each corner's temperature; set TEMP_C with them.
+T_SS_START_US is the soft-start's own delay: its amplifier and copy take about 5 us after RAMP_EN to carry the ramp current.
 
 Its equations:
-- BIAS_OK rises T_BIAS_US after BIAS_EN while VIN is above VIN_BIAS_OK_V, and falls at once when either goes.
-- While RAMP_EN is high and HANDOVER low, SS rises at I_RAMP_UA / C_SS_PF after T_SS_START_US, slowed by 1 - exp(-(VREF - SS)/U_T) as the ramp source's drain saturates near VREF. RAMP_EN low empties C_ss; a loss of the bias only pauses the ramp. HANDOVER sets SS to VREF.
+- BIAS_OK rises T_BIAS_US after BIAS_EN while VIN is above VIN_BIAS_OK_V and BIAS_OK_RISES is 1, and falls at once when either goes.
+- While RAMP_EN is high and HANDOVER low, SS rises at I_RAMP_UA / C_SS_PF after T_SS_START_US, up to V_STOP_MV below VREF, where the comparator stops the ramp; from there it closes on VREF with the time constant TAU_FINISH_US. RAMP_EN low empties C_ss; a loss of the bias only pauses the ramp. HANDOVER sets SS to VREF.
 - The pass current is the error at FB times gm, plus its integral from a decade below the crossover f_c, passed through two equal lag poles. f_c is a power law between F_C_LIGHT_KHZ and F_C_HEAVY_KHZ in the pass current, and the phase margin is linear in its logarithm between PM_LIGHT_DEG and PM_HEAVY_DEG. The poles take the phase that the margin leaves at f_c, and gm = 2 pi f_c C_out makes up their loss of gain there; a margin above 84 degrees, the most that the integral path leaves, counts as 84 degrees. The current is limited to 0 and to the smaller of I_PASS_MAX_MA and (VIN - VOUT) / R_PASS_OHM. The target is 2 SS (1 + ERR_PCT/100).
 - C_out (C_OUT_UF) carries the pass current less IOUT.
 - IVIN is the pass current plus IQ_UA while BIAS_EN is high, or IPD_UA.
 
-Against the transistors, in the CI run, at 2.7 V and 10 mA with a resistor load:
+Against the transistors, in the CI run, at 2.7 V and 10 mA with a resistor load; both wake-ups are timed from PD's fall to the last sample outside 2% of the run's final output or outside 1.176 V to 1.224 V, whichever is later:
 
-| corner | model wake-up | transistors | difference |
-|---|---|---|---|
-| tt | 116.3 us | 118.2 us | -1.6% |
-| slow | 139.2 us | 142.1 us | -2.0% |
-| fast | 96.9 us | 97.4 us | -0.5% |
+| corner | model wake-up | transistors | difference | model's ramp, 0 to 98% of VREF | model's final VOUT |
+|---|---|---|---|---|---|
+| tt | 118.1 us | 118.3 us | -0.21% | 106.6 us | 1.1997 V |
+| slow | 139.9 us | 140.3 us | -0.33% | 128.3 us | 1.1994 V |
+| fast | 98.9 us | 99.0 us | -0.10% | 87.4 us | 1.2004 V |
 
 What the model leaves out:
 - noise, PSRR and any response to VIN other than the headroom limit and the bias threshold;
-- the Rz–Cc doublet: a load step of 100 uA to 10 mA and back with 1 us edges dips 1.2 mV and overshoots 10.1 mV in the model, against 5.5 mV and 5.1 mV on transistors, and the model has no 70 us tail (a scratch bench outside CI, tt parameters);
+- the Rz–Cc doublet, so the model's output has no slow tail after a load step, which the transistors' has (load step above); we have not compared the two steps since Rz became rppd;
 - mismatch, and any change of its parameters with VIN, load or temperature beyond the crossover's load law; the parameters are those of one corner;
 - DVDD below 0.5 V, the current drawn from VREF, the level shifters' and input stages' delays, and VIN rising slowly with PD low.

@@ -248,4 +248,11 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Seen: in CI, quiescent read 382 uA at tt, and 11 of 90 dcerr runs and one loop run of the planted buffer fault stopped on "Transient op failed, timestep too small". The operating point fell back to its transient, which left VOUT at 1.177 V and still charging the 1 uF.
 - Cause: after HANDOVER, the tails of the soft-start's amplifier and comparator are held only by leakage; gmin stepping and source stepping then failed on the whole regulator. With the previous soft-start the same deck converged by gmin stepping.
 - Fix: XMTG and XMCG ground both tails while HANDOVER is high, which holds both pairs off with no current. `signoff sim signoff/touna.toml iq --corner tt --at iload=1e-4`: 114.9 uA; dcerr with 30 samples at tt, slow and fast: no run lost.
+- Seen again: with that fix, the model bench's wake deck at tt (with the slow INB of the level shifter) and the PSRR bench at slow in the next CI run still stopped on "Transient op failed". Which edit tips it changed from run to run, so the operating point was on an edge in every bench that solves the whole regulator.
+- Fix: those benches set rshunt=1e13, 10 TOhm from every node to ground, as the soft-start benches already did. gmin stepping then converges on its own: the PSRR deck at slow in 3.7 s with 62.03 dB, the wake deck at tt with the figures of the run without it, and the loop and noise benches at slow with no transient fallback (`signoff sim signoff/touna.toml loop --corner slow`, and noise at tt: 18.81 uVrms, unchanged).
+
+## Model bench's decks read a half-written include
+- Seen: in a CI run, once the model bench ran its block decks side by side, one deck at tt stopped on "unknown subckt: touna_core", and the sequencer bench, which runs the same decks, lost its figures at tt and fast.
+- Cause: every deck wrote its own copy of touna_core.spice into the run's folder, and one deck read the copy while another was rewriting it.
+- Fix: the copy is written to a file of its own and renamed over the shared one, so a reader sees a whole file. `signoff sim signoff/touna.toml logic --corner tt`: 0 failures.
 

@@ -49,21 +49,21 @@ On a copy with READY's reset removed it counts 1, and on a copy whose release fl
 
 ## Results
 
-From `signoff sim signoff/touna.toml logic --corner CORNER -j 1`, with the model's parameters from block runs on the schematics and the amplifier's extracted layout. One run takes 53 s at tt, 3.5 minutes at slow and 59 s at fast on one core, almost all of it in the block decks; the two Icarus runs take about 9 s.
+From the CI run (bench logic at each corner), with the model's parameters from block runs on the schematics and the amplifier's extracted layout. The block decks run side by side, one ngspice each, and take almost all of a run's time; the two Icarus runs take about 9 s.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | failures, of 719 checks | 0 | 0 | 0 | at most 0 |
 | x_outputs | 0 | 0 | 0 | at most 0 |
 | BIAS_EN, RAMP_EN, HANDOVER, READY after the release of PD | 1.5, 11.5, 161.5, 261.5 us | same | same | |
-| VOUT within 2% before READY, least over the cases | 144.9 us | 121.9 us | 164.5 us | |
-| VOUT 100 us after READY, 100 uA and 10 mA | 1.1998, 1.1997 V | 1.1994, 1.1994 V | 1.2020, 1.2004 V | 1.176 V to 1.224 V |
+| VOUT within 2% before READY, least over the cases | 143.1 us | 121.3 us | 162.3 us | |
+| VOUT 100 us after READY, 100 uA and 10 mA | 1.1996, 1.1997 V | 1.1998, 1.1994 V | 1.2047, 1.2004 V | 1.176 V to 1.224 V |
 
 ## Planted faults
 
 In the first fault the sequence reads BIAS_OK from its pin instead of from the synchroniser. Every wake-up then runs two cycles early, and the bench reports 81 failures of 719 with the tt parameters (an Icarus run of the patched RTL outside signoff).
 
-In the second the soft-start capacitor is drawn twice as long. The block runs then give C_SS_PF 67.9 pF at tt, the ramp is not within 2% of VREF when HANDOVER closes, READY comes before the output is in its band, and the bench reports 45 failures of 719 (`signoff sim signoff/touna.toml logic --corner tt` on a patched copy).
+In the second the soft-start capacitor is drawn twice as long. The block runs then give C_SS_PF 68.0 pF at tt, the ramp is not within 2% of VREF when HANDOVER closes, READY comes before the output is in its band, and the bench reports 53 failures of 719 (`signoff sim signoff/touna.toml logic --corner tt` on a patched copy, with the model's ramp stopped short of VREF and finished through its switch; 45 with the earlier ramp law).
 
 ## Not covered
 

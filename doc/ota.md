@@ -125,7 +125,7 @@ Before, with 300 kOhm of rhigh, the same command gave a least phase margin of 75
 
 - The crossing at sf, -40 C, 2.7 V with wcs passives is outside signoff's corners. We ran the six loop decks of the slow corner by hand in ngspice with the kit's mos_sf libraries for lv and hv in place of mos_ss: at 10 mA it gives 0.79 MHz, 81.1 degrees and 17.4 dB with 10 mOhm, and 0.91 MHz, 103.7 degrees and 16.0 dB with 100 mOhm; the least of the six are 81.1 degrees and 16.0 dB. With 300 kOhm of rhigh the same decks gave 2.69 MHz and 8.9 dB with 100 mOhm.
 - The EAO pole was read in a copy of the 10 mA, 10 mOhm loop deck with the loop opened at SENSE by 1 GH and 1 F and a test current into EAO: the impedance falls 3 dB below Rz at 10.1 MHz (tt), 9.2 MHz (slow) and 11.1 MHz (fast), 78 fF in all. With rhigh it was 8.6 MHz at tt.
-- PSRR at 1 kHz, 10 mA, 2.7 V (`signoff sim signoff/touna.toml psrr --corner C --at vdd=2.7 --at iload=0.01`): 62.5, 62.1 and 62.7 dB at tt, slow and fast, against 62.6, 62.1 and 62.7 dB in the last CI run with rhigh. Below the zero the loop gain is set by Cc, which did not change.
+- PSRR at 1 kHz, 10 mA, 2.7 V (`signoff sim signoff/touna.toml psrr --corner C --at vdd=2.7 --at iload=0.01`): 62.5, 62.1 and 62.7 dB at tt, slow and fast, against 62.6, 62.1 and 62.7 dB in the last CI run with rhigh; the CI run with the benches' 10 TOhm shunts gives 62.5, 62.0 and 62.7 dB. Below the zero the loop gain is set by Cc, which did not change.
 - Wake-up at 10 mA and 2.7 V (`signoff sim signoff/touna.toml wake --corner C --at vdd=2.7 --at iload=0.01`, whole circuit): 141.1 us at slow and 97.5 us at fast, input peak 18.2 and 23.0 mA, VOUT step at HANDOVER 2.5 and 2.3 mV.
 
 ## Results
