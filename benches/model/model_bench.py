@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -102,10 +101,7 @@ def prepare_deck(deck, netlist, header_path, netlist_path, folder, root=ROOT):
         if include:
             source = Path(root) / include.group(1)
             copy = Path(folder) / source.name
-            # decks run side by side and share this copy, so it is replaced whole, never rewritten in place
-            partial = copy.with_name(f".{copy.name}.{threading.get_ident()}")
-            partial.write_text(source.read_text().replace("$ROOT", str(root)))
-            os.replace(partial, copy)
+            copy.write_text(source.read_text().replace("$ROOT", str(root)))
             out.append(f".include {copy}")
             continue
         out.append(line.replace("$ROOT", str(root)))
@@ -261,7 +257,8 @@ def header_with(header, name, value):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(name, deck_path, names, load, netlist, header, netlist_path, folder, may_fail=()):
+def write_deck(name, deck_path, load, netlist, header, netlist_path, folder):
+    """The deck as run, in the run's folder, with its included files copied beside it."""
     if load is not None:
         loaded = folder / f"{name}.header.spice"
         loaded.write_text(header_with(header.read_text(), "iload", load))
@@ -272,9 +269,13 @@ def run_deck(name, deck_path, names, load, netlist, header, netlist_path, folder
     deck = deck.replace("\n", f"\n.param esr={ESR_OHM}\n", 1)
     run = folder / f"{name}.sp"
     run.write_text(deck)
-    log = folder / f"{name}.log"
+    return run
+
+
+def run_written_deck(name, run, names, may_fail=()):
+    log = run.with_suffix(".log")
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=out,
+        result = subprocess.run(["ngspice", "-b", run.name], cwd=run.parent, stdout=out,
                                 stderr=subprocess.STDOUT)
     text = log.read_text()
     if result.returncode != 0:
@@ -290,10 +291,13 @@ def run_decks(decks, header, env, folder):
     """Each deck in its own ngspice, side by side; the figures by deck name, or the first deck's error."""
     netlist_path = Path(env["SIGNOFF_NETLIST"])
     netlist = netlist_path.read_text()
+    # decks share their included copies, so all are written before any runs
+    runs = [write_deck(name, deck, load, netlist, header, netlist_path, folder)
+            for name, deck, _, load, *_ in decks]
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = [(deck[0], pool.submit(run_deck, *deck[:4], netlist, header, netlist_path, folder, *deck[4:]))
-                for deck in decks]
-        return {name: run.result() for name, run in runs}
+        jobs = [(deck[0], pool.submit(run_written_deck, deck[0], run, deck[2], *deck[4:]))
+                for deck, run in zip(decks, runs)]
+        return {name: job.result() for name, job in jobs}
 
 
 def block_parameters(figures, folder):
