@@ -36,6 +36,7 @@ module touna_analog #(
 );
 
   localparam real DT = STEP_NS * 1e-9;
+  localparam real FINISH_SHARE = 1.0 - $exp(-DT / (TAU_FINISH_US * 1e-6));
   localparam real I_LIGHT = 100e-6;
   localparam real I_HEAVY = 10e-3;
   localparam real PI = 3.14159265358979;
@@ -62,6 +63,7 @@ module touna_analog #(
   real iintegral;
   real ilimit;
   real vref_held;
+  real ss_stop;
   logic bias_running;
 
   initial begin
@@ -95,12 +97,13 @@ module touna_analog #(
       SS = vref_held;
     end else if (bias_running) begin
       if (ramp_on_time < 0.0) ramp_on_time = now;
+      ss_stop = vref_held - V_STOP_MV * 1e-3;
       if (now - ramp_on_time >= T_SS_START_US * 1e-6) begin
-        if (SS < vref_held - V_STOP_MV * 1e-3) begin
+        if (SS < ss_stop) begin
           SS = SS + I_RAMP_UA / C_SS_PF * 1e6 * DT;
-          if (SS > vref_held - V_STOP_MV * 1e-3) SS = vref_held - V_STOP_MV * 1e-3;
+          if (SS > ss_stop) SS = ss_stop;
         end else begin
-          SS = SS + (vref_held - SS) * (1.0 - $exp(-DT / (TAU_FINISH_US * 1e-6)));
+          SS = SS + (vref_held - SS) * FINISH_SHARE;
         end
       end
     end
