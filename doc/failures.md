@@ -254,5 +254,5 @@ Each entry is a failure we met while building the regulator, with its cause and 
 ## Model bench's decks read a half-written include
 - Seen: in a CI run, once the model bench ran its block decks side by side, one deck at tt stopped on "unknown subckt: touna_core", and the sequencer bench, which runs the same decks, lost its figures at tt and fast.
 - Cause: every deck wrote its own copy of touna_core.spice into the run's folder, and one deck read the copy while another was rewriting it.
-- Fix: the copy is written to a file of its own and renamed over the shared one, so a reader sees a whole file. `signoff sim signoff/touna.toml logic --corner tt`: 0 failures.
+- Fix: the bench writes every deck, and with them the shared copies, before it starts any ngspice. `signoff sim signoff/touna.toml logic --corner fast`: 0 failures; the model bench at fast gives the CI run's figures.
 
