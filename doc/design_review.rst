@@ -74,7 +74,7 @@ Review of the plan
      - minor
      - Benches kept short; planted faults aimed at short benches.
      - CI's own time.
-     - 19.8 minutes on 8 cores and 97 CPU-minutes in the latest CI run, with the drawn amplifier, 30 mismatch samples of the ramp rows at every corner and seven planted faults; the whole-circuit transients dominate it.
+     - 21.5 minutes on 8 cores and 104 CPU-minutes in the latest CI run, with the drawn amplifier, 30 mismatch samples of the ramp rows at every corner and seven planted faults; the whole-circuit transients dominate it.
 
 Review of the first cut
 -----------------------

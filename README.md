@@ -74,7 +74,7 @@ The figures are from the CI run (`make test`, which runs `signoff run` on signof
 | sequencer's worst hold slack, same | 0.123 ns | | | at least 0 | flow_hold |
 | sequencer's routing violations | 0 | | | 0 | flow_violations |
 
-The EAO window rows give the corner where each margin is least; at the other corners it is larger. The flow times the standard cells' own corners, and the reset test and sequence_checks have no analog corner. Every other built row of both configurations is met at all three corners, except enable_outputs_low. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). Every bench that solves the whole regulator sets 10 TOhm shunts from each node to ground, without which its operating point failed on some corners (design failures note). The CI run took 19.8 minutes on 8 cores and 97 CPU-minutes (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME), building the sequencer library and the amplifier's GDS first: the regulator's rows took 9.5 minutes, its planted faults 9.9, and the amplifier's configuration under a minute.
+The EAO window rows give the corner where each margin is least; at the other corners it is larger. The flow times the standard cells' own corners, and the reset test and sequence_checks have no analog corner. Every other built row of both configurations is met at all three corners, except enable_outputs_low. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). Every bench that solves the whole regulator sets 10 TOhm shunts from each node to ground, without which its operating point failed on some corners (design failures note). The CI run took 21.5 minutes on 8 cores and 104 CPU-minutes (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME), building the sequencer library and the amplifier's GDS first: the regulator's rows took 10.0 minutes, its planted faults 11.0, and the amplifier's configuration under a minute.
 
 Three items are open in signoff/pending:
 - Circuit fault one, which must move the model's wake-up past its row. HANDOVER comes at a count and bounds the wake-up near 166 us, so the doubled C_ss moves the model's wake-up only to about 163 us. It stays planted as a listed miss on model_wake; the same patch is caught on the transistors' ramp row, on the model's ramp row and by the sequencer's bench. The planted BIAS_OK fault is caught on model_wake.
