@@ -45,7 +45,7 @@ flow:
 	flow/run
 
 # MAIN JOB
-wake: all
+wake: all gds
 	signoff sim signoff/touna.toml wake --corner tt --at iload=1e-4
 
 # DATASHEET PLOTS
