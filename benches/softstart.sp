@@ -1,6 +1,7 @@
 softstart
 .include $ROOT/cells/touna_inbuf.spice
 .include $ROOT/cells/touna_levelshift.spice
+.include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 * rshunt puts 10 TOhm from every node to ground, 0.4 pA at most: without it the operating point at ff -40 C
 * ended in NaN on about one mismatch seed in thirty, whichever small edit was made to the cell

@@ -1,7 +1,7 @@
 TOUNA soft-start amplifier loop gain by Tian's method at SENSE
 .include $ROOT/cells/touna_inbuf.spice
 .include $ROOT/cells/touna_levelshift.spice
-.include $ROOT/cells/touna_softstart.spice
+.include $ROOT/cells/touna_softstart_body.spice
 
 * supplies and reference through its 10 kOhm source
 VIN vin 0 {vdd}

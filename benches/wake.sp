@@ -2,6 +2,7 @@ TOUNA wake-up of the whole circuit with the co-simulated sequencer
 .include $ROOT/cells/touna_inbuf.spice
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .include $ROOT/cells/touna_ota.spice
 .include $ROOT/cells/touna_comp.spice

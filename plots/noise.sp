@@ -1,6 +1,7 @@
 TOUNA output noise density for the datasheet
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .include $ROOT/cells/touna_ota.spice
 .include $ROOT/cells/touna_comp.spice

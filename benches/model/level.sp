@@ -1,6 +1,7 @@
 TOUNA model parameters: output level and quiescent current at the operating point
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .include $ROOT/cells/touna_ota.spice
 .include $ROOT/cells/touna_comp.spice

@@ -1,6 +1,7 @@
 TOUNA model parameters: soft-start ramp slope and capacitance
 .include $ROOT/cells/touna_inbuf.spice
 .include $ROOT/cells/touna_levelshift.spice
+.include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .option method=gear reltol=1e-4
 VIN vin 0 {vdd}
