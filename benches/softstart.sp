@@ -3,6 +3,9 @@ softstart
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
+.include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_ota.spice
+.include $ROOT/cells/touna_comp.spice
 * rshunt puts 10 TOhm from every node to ground, 0.4 pA at most: without it the operating point at ff -40 C
 * ended in NaN on about one mismatch seed in thirty, whichever small edit was made to the cell
 .option method=gear reltol=1e-4 rshunt=1e13
@@ -21,16 +24,21 @@ RHAND handpin handpad 10k
 XBH dvdd 0 handpad handbuf touna_inbuf
 XLH dvdd vin 0 handbuf hand handb touna_levelshift
 XSS vin 0 vref ss rampen rampenb hand handb touna_softstart
-* load: OTA input PMOS and wire
-VCM tail 0 1.6
-VDR drn 0 0.3
-XIN drn ss tail vin sg13_hv_pmos w=40u l=2u ng=8
-CW ss 0 50f
+* load: the amplifier's INN with its bias and lead network, on a supply of their own
+VL vinl 0 {vdd}
+XSHIFTBIAS dvdd vinl 0 dvdd biasen biasenb touna_levelshift
+XBIAS vinl 0 dvdd biasen biasenb pbias nbias biasok touna_bias
+* the regulator's loop holds INP at SS and supplies INP's charge, so SS does not
+EINP inp 0 ss 0 1
+XOTA vinl 0 inp ss eao pbias nbias touna_ota
+XCOMP eao vinl 0 touna_comp
+CWSS ss 0 20f
+CWEAO eao 0 15f
 * test current for the handover resistance, 10 uA at 185 us
 ITEST 0 ss pwl(0 0 185u 0 185.1u 10u)
 .control
 set num_threads=1
-save v(ss) v(vref) v(ramppin) v(dvdd) v(vin) i(VREFS) i(VIN) v(rampen) v(rampenb) v(hand) v(handb)
+save v(ss) v(vref) v(ramppin) v(dvdd) v(vin) i(VREFS) i(VIN) i(VL) v(rampen) v(rampenb) v(hand) v(handb)
 + v(xss.xbody.hold) v(xss.xbody.gate) v(xss.xbody.top) v(xss.xbody.ampd) v(xss.sense)
 + v(xss.xbody.co) v(xss.xbody.cd) v(xss.xbody.done) v(xss.xbody.doneb)
 * a 50 ns maximum step: with the default, some mismatch seeds stopped on 'timestep too small' at the enable edges
@@ -49,6 +57,7 @@ meas tran iafter find iref at=184u
 meas tran ron_handover_ohm find ron at=199u
 meas tran ivin_ramp find i(VIN) at=60u
 meas tran ivin_after find i(VIN) at=184u
+meas tran iamp_ramp find i(VL) at=60u
 meas tran ss_handover find v(ss) at=164u
 meas tran vref_handover find v(vref) at=164u
 * every gate of the cell against its rails, from before RAMP_EN to after HANDOVER
@@ -127,7 +136,8 @@ let vref_glitch_mv = (0.6 - vglitch)*1e3
 let iref_after_na = iafter*1e9
 let ivin_ramp_ua = -ivin_ramp*1e6
 let ivin_after_ua = -ivin_after*1e6
+let iamp_ramp_ua = -iamp_ramp*1e6
 let ss_handover_mv = (ss_handover - vref_handover)*1e3
-print t_ramp_us iref_ua ss_final_v ron_handover_ohm vref_droop_mv vref_glitch_mv iref_after_na ivin_ramp_ua ivin_after_ua ss_handover_mv gate_min_mv gate_over_vin_mv enable_min_mv enable_over_vin_mv
+print t_ramp_us iref_ua ss_final_v ron_handover_ohm vref_droop_mv vref_glitch_mv iref_after_na ivin_ramp_ua ivin_after_ua iamp_ramp_ua ss_handover_mv gate_min_mv gate_over_vin_mv enable_min_mv enable_over_vin_mv
 .endc
 .end
