@@ -60,6 +60,13 @@ meas tran ivin_after find i(VIN) at=184u
 meas tran iamp_ramp find i(VL) at=60u
 meas tran ss_handover find v(ss) at=164u
 meas tran vref_handover find v(vref) at=164u
+* SS against VREF: highest before HANDOVER, and where DONEB stops the ramp current
+let ss_over_mv = (v(ss) - v(vref))*1e3
+meas tran ss_over_vref_max_mv max ss_over_mv from=5u to=164.9u
+* a ramp that misses the comparator before HANDOVER has no stop point, so nothing is derived from these two
+let vinh = v(vin)[0]/2
+meas tran t_stop when v(xss.xbody.doneb)=$&vinh rise=1 from=5u to=164.9u
+meas tran stop_mv find ss_over_mv at=t_stop
 * every gate of the cell against its rails, from before RAMP_EN to after HANDOVER
 let vrail = v(vin)
 meas tran lo1 min v(xss.xbody.hold) from=4u to=199u
