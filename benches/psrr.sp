@@ -24,14 +24,14 @@ RESR cesr 0 0.1
 ILOAD vout 0 {iload}
 
 * rshunt puts 10 TOhm from every node to ground, 0.36 pA at most: without it gmin and source stepping
-* failed on the whole regulator, whose idle nodes are held only by leakage, and the transient fallback
-* stopped on some corners
-.option method=gear reltol=1e-4 rshunt=1e13
+* failed on the whole regulator, whose idle nodes are held only by leakage
+* itl2 and gminfactor give gmin stepping 400 Newton iterations a step, not 50, and steps of 3, not 10:
+* under gmin the level shifters' weak latch pull-ups let the enables sag, the kit's devices have no
+* voltage limiting, and with the defaults Newton missed the operating point at ff, -40 C, 2.7 V, 10 mA
+.option method=gear reltol=1e-4 rshunt=1e13 itl2=400 gminfactor=3
 .control
-* Where Newton fails at the operating point, ngspice falls back to a short transient, and 10 us
-* leaves the loop unsettled behind Rz and Cc; 2 ms settles it. Steps of up to 10 us give the same
-* operating point as 100 ns steps, in a fifth of the time.
-optran 1 1 1 10u 2m 0
+* no transient fallback, which ngspice runs by default: an operating point that Newton misses stops the run
+optran 1 1 1 0 0 0
 op
 echo "vout_op_v = $&v(vout)"
 ac dec 40 10 10meg
