@@ -32,12 +32,14 @@ XIN drn ss tail vin sg13_hv_pmos w=40u l=2u ng=8
 CW ss 0 50f
 
 * rshunt puts 10 TOhm from every node to ground, as in the soft-start bench, whose operating point at ff -40 C needed it
-.option method=gear reltol=1e-4 rshunt=1e13
+* itl2 and gminfactor give gmin stepping 400 Newton iterations a step, not 50, and steps of 3, not 10:
+* the amplifier's nodes carry tens of nanoamperes, and at slow, -40 C gmin stepping stalled near 40 nS
+.option method=gear reltol=1e-4 rshunt=1e13 itl2=400 gminfactor=3
 .control
 set num_threads=1
-* The operating point comes from a transient with the enables already high, so the amplifier
-* leaves its zero-current state through the start-up branch as it does after RAMP_EN.
-optran 1 1 1 100n 300u 0
+* no transient fallback, which ngspice runs by default: an operating point that Newton misses stops the run,
+* and a zero-current state shows in SENSE's offset above VREF
+optran 1 1 1 0 0 0
 op
 let offset = (v(sense) - v(vref))*1e3
 let ivin = -i(VIN)*1e6
