@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all tools wake gds layout-plot flow plots unit test clean
+.PHONY: all tools wake gds layout-plot flow plots crossings unit test clean
 
 all: tools build/seq/touna_seq_cosim.so
 
@@ -56,6 +56,21 @@ build/venv/bin/python:
 
 plots: all gds build/venv/bin/python
 	build/venv/bin/python plots/plot.py
+
+# CROSSINGS
+# The shortest bench of each small-signal kind, once at each crossing of process, temperature and supply ends,
+# without mismatch; the loop at the ends of the load range and both ESR values.
+# Its configuration lives outside signoff/, so that make test does not run it.
+CROSSINGS := benches/crossings/touna_crossings.toml
+CROSSING_CORNERS := slow,fast,ss_bcs,ff_wcs,sf,fs
+CROSSING_ENDS := --at temp=-40,125 --at vdd=2.7,3.6 --samples 0
+JOBS ?= 3
+
+crossings: all gds
+	status=0; \
+	signoff sim $(CROSSINGS) noise psrr dcerr --corner $(CROSSING_CORNERS) $(CROSSING_ENDS) -j $(JOBS) --out build/crossings/noise_psrr_dcerr || status=1; \
+	signoff sim $(CROSSINGS) loop --corner $(CROSSING_CORNERS) $(CROSSING_ENDS) --at iload=1e-4,1e-2 --at esr=0.01,0.1 -j $(JOBS) --out build/crossings/loop || status=1; \
+	exit $$status
 
 # TESTS
 unit:
