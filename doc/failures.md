@@ -256,3 +256,12 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Cause: every deck wrote its own copy of touna_core.spice into the run's folder, and one deck read the copy while another was rewriting it.
 - Fix: the bench writes every deck, and with them the shared copies, before it starts any ngspice. `signoff sim signoff/touna.toml logic --corner fast`: 0 failures; the model bench at fast gives the CI run's figures.
 
+
+## Regulator's operating point missed by Newton at ff, -40 C
+- Seen: `signoff sim signoff/touna.toml noise --corner fast --at temp=-40 --at vdd=2.7 --at iload=0.01` printed no operating point. Dynamic and true gmin stepping and source stepping failed, the 2 ms transient fallback stopped on "timestep too small" with NaN on every node, and the noise analysis then solved its own operating point and printed 16.08 uVrms. `signoff sim signoff/touna.toml softstart_loop --corner tt,slow,fast` fell back to the transient at tt and slow, -40 C, and at fast, 125 C. At tt, -40 C, the explicit operating point and the second AC run came from the fallback and the first AC run from gmin stepping, so Tian's two injections could be taken at two operating points.
+- Cause: gmin stepping puts a conductance of up to 10 mS from every node to ground, the devices' internal gate nodes included. A level shifter holds its output high only through its 0.3u/2u latch PMOS, so with about 1.4 uS of gmin the three enables sat between 1.1 V and 2.1 V of 2.7 V, PG stayed above the level that passes 10 mA, and VOUT rose from -2.7 V at 1.44 uS to -0.95 V at 1.397 uS, where the steps stalled. The kit's devices have no voltage limiting, and Newton ran out of its 50 iterations a step there. In the soft-start loop bench, whose amplifier nodes carry tens of nanoamperes, gmin stepping stalled near 40 nS at slow, -40 C.
+- Tried: operating-point decks cut from that run's deck (extracted amplifier, the other leaves schematic), run by hand at 120 random points of corner (tt, slow, fast, ss with bcs, ff with wcs, sf, fs), temperature (-40 C to 125 C), supply (2.7 V to 3.6 V), load (100 uA to 10 mA) and mismatch seed (none, or one of 30). Nodesets on the shifters' OUT and OUTB at {vdd} and 0 missed 3 points, on NBIAS and PBIAS 4, on both 5, against 1 without nodesets: a nodeset seeds only the first iteration, and gmin stepping then starts afresh at 1 mS. A load that cannot pull VOUT below ground, in place of the ideal current sink, moved the stall to the load's turn-on.
+- Diagnosis: at the 31 points that any variant of these hand runs missed, the enables as ideal sources, or the latch PMOS XMP2 at w=2u l=0.45u, solved all 31 with the default limits. Neither is a fix in the benches: the first is an ideal source between the blocks, and the second works against the pull-down that must flip the latch at the low DVDD.
+- Fix: the noise, PSRR, loop, error, quiescent and soft-start loop benches give gmin stepping 400 Newton iterations a step and steps of 3 (itl2 and gminfactor, from 50 and 10), and turn off ngspice's default transient fallback (`optran 1 1 1 0 0 0`), so that a missed operating point stops the run and fails its rows rather than passing on a transient's end. `signoff sim signoff/touna.toml noise psrr loop dcerr iq softstart_loop --corner tt,slow,fast -j 3` (123 runs, the error bench's 90 mismatch samples included) solved every operating point by gmin stepping, with the figures of the earlier runs above (18.81 uVrms at tt, 62.03 dB at slow, least gain margin 16.5 dB, least phase margin 70.0 deg, 114.9 uA at tt), and `make crossings` (168 runs, doc/crossings.md) solved all but four by gmin stepping and those by source stepping.
+- Also tried: 400 iterations for the operating point and for each step (itl1 and itl2) with steps of 10 missed fewer of the hand-run points (none of the 150 random points of which the defaults missed 13, and 3 of another 300, against 5 and 4 with the settings kept), but in the same confirm command it lost the error bench's slow sample 23 and took 1835 s of CPU against 1509 s. itl2 alone at 400 missed the soft-start loop bench's point at slow, -40 C.
+- Left: which points a setting solves moves with any edit of the circuit or the options, and about 2% of the hand-run random points are still missed. The shifters' weak outputs remain the root; a latch that drives its output harder would make the solve robust.
