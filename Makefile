@@ -58,8 +58,8 @@ plots: all gds build/venv/bin/python
 	build/venv/bin/python plots/plot.py
 
 # CROSSINGS
-# The shortest bench of each small-signal kind, once at each crossing of process, temperature and supply ends,
-# without mismatch; the loop at the ends of the load range and both ESR values.
+# The noise, PSRR, error and loop benches once at each crossing of process, temperature and supply ends,
+# without mismatch; the loop at the ends of the load range, with both ESR values.
 # Its configuration lives outside signoff/, so that make test does not run it.
 CROSSINGS := benches/crossings/touna_crossings.toml
 CROSSING_CORNERS := slow,fast,ss_bcs,ff_wcs,sf,fs
