@@ -3,8 +3,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+JOBS ?= $(shell nproc)
 
-.PHONY: all tools wake gds layout-plot flow plots crossings unit test clean
+.PHONY: all tools wake gds layout-plot flow plots crossings mismatch unit test clean
 
 all: tools build/seq/touna_seq_cosim.so
 
@@ -64,12 +65,20 @@ plots: all gds build/venv/bin/python
 CROSSINGS := benches/crossings/touna_crossings.toml
 CROSSING_CORNERS := slow,fast,ss_bcs,ff_wcs,sf,fs
 CROSSING_ENDS := --at temp=-40,125 --at vdd=2.7,3.6 --samples 0
-JOBS ?= 3
 
 crossings: all gds
 	status=0; \
 	signoff sim $(CROSSINGS) noise psrr dcerr --corner $(CROSSING_CORNERS) $(CROSSING_ENDS) -j $(JOBS) --out build/crossings/noise_psrr_dcerr || status=1; \
 	signoff sim $(CROSSINGS) loop --corner $(CROSSING_CORNERS) $(CROSSING_ENDS) --at iload=1e-4,1e-2 --at esr=0.01,0.1 -j $(JOBS) --out build/crossings/loop || status=1; \
+	exit $$status
+
+# LONG MISMATCH RUN OF THE OUTPUT ERROR
+# 200 samples of the error bench at each corner with the amplifier extracted, and at tt on every block's
+# schematic for comparison.
+mismatch: all gds
+	status=0; \
+	signoff sim signoff/touna.toml dcerr --corner tt,slow,fast --samples 200 -j $(JOBS) --out build/mismatch/extracted || status=1; \
+	signoff sim signoff/touna.toml dcerr --corner tt --samples 200 --schematic -j $(JOBS) --out build/mismatch/schematic || status=1; \
 	exit $$status
 
 # TESTS

@@ -39,6 +39,16 @@ let iin_op_ua = -@vin[i]*1e6
 echo "iin_op_ua = $&iin_op_ua"
 echo "eao_op_v = $&v(xdut.eao)"
 
+* terms of the error at the operating point
+* The amplifier's offset is its input difference, SENSE less SS, which the loop settles; the divider's term
+* is VOUT against twice SENSE, and HANDOVER's drop is SS against VREF.
+let offset_op_mv = (v(fb) - v(xdut.ss))*1e3
+let divider_op_pct = (v(vout)/(2*v(fb)) - 1)*100
+let handover_op_uv = (v(xdut.ss) - v(vref))*1e6
+echo "offset_op_mv = $&offset_op_mv"
+echo "divider_op_pct = $&divider_op_pct"
+echo "handover_op_uv = $&handover_op_uv"
+
 * whole input range against the whole load range
 dc ILOAD 1e-4 1e-2 1.1e-3 VIN 2.7 3.6 0.15
 let error = (v(vout)/1.2 - 1)*100
