@@ -60,9 +60,6 @@ let is = -i(vprobe)
 let ti = (1 - is)/is
 
 * Middlebrook's combination of the two
-* With the loop open, the tail's copy of the resistor current closes a second loop through the
-* pair's common mode that regenerates, so T starts near -180 degrees: one open-loop pole in the
-* right half-plane, which the closed loop's single encirclement cancels while T at 10 Hz stays above 0 dB.
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
