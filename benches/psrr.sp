@@ -27,8 +27,7 @@ ILOAD vout 0 {iload}
 * rshunt puts 10 TOhm from every node to ground, 0.36 pA at most: without it gmin and source stepping
 * failed on the whole regulator, whose idle nodes are held only by leakage
 * itl2 and gminfactor give gmin stepping 400 Newton iterations a step, not 50, and steps of 3, not 10:
-* under gmin the level shifters' weak latch pull-ups let the enables sag, the kit's devices have no
-* voltage limiting, and with the defaults Newton missed the operating point at ff, -40 C, 2.7 V, 10 mA
+* nodes held only by leakage sag under gmin, and the kit's devices have no voltage limiting
 .option method=gear reltol=1e-4 rshunt=1e13 itl2=400 gminfactor=3
 .control
 * no transient fallback, which ngspice runs by default: an operating point that Newton misses stops the run

@@ -8,7 +8,10 @@ softstart
 .include $ROOT/cells/touna_comp.spice
 * rshunt puts 10 TOhm from every node to ground, 0.4 pA at most: without it the operating point at ff -40 C
 * ended in NaN on about one mismatch seed in thirty, whichever small edit was made to the cell
-.option method=gear reltol=1e-4 rshunt=1e13
+* itl2 and gminfactor give gmin stepping 400 Newton iterations a step and steps of 3, as in the regulator
+* benches; the transient fallback stays, since the operating point here is the power-up state with the
+* enables low, and without the fallback 12 of 186 runs found none
+.option method=gear reltol=1e-4 rshunt=1e13 itl2=400 gminfactor=3
 VIN vin 0 {vdd}
 VDD dvdd 0 {dvdd}
 * reference through its 10 kOhm source

@@ -237,6 +237,7 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Attempt 2: INB's pull-down XMIN made weak and long, so that INB falls over a few ns and XMN2 holds OUT while XMP2 turns on. At w=0.15u, l = 1u, 3u, 6u, 10u and 20u gave -34, -20, -16, -15 and -14 mV, with OUT rising 3 ns to 14 ns later.
 - Attempt 3: a PMOS gate capacitor from OUT to VIN (2u x 2u, then 4u x 2u) on top of attempt 2 moved the dip by 1 mV to 2 mV only.
 - Kept: XMIN at w=0.15u l=10u. `signoff sim signoff/touna.toml softstart --corner tt --at temp=-40` (and 125 C, slow, fast), schematic, no mismatch: -4.1 mV (slow -40 C) to -14.7 mV (fast 125 C), -10.4 mV at tt 125 C. The row enable_outputs_low holds -10 mV and stays listed as unmet with the fast 125 C figure.
+- Later: the shifter gained driven outputs, for the operating point (below, "Error bench lost a mismatch sample to the shifters' weak latch"), and that also met the row.
 
 ## Soft-start bench stopped on 'timestep too small' at the enable edges
 - Seen: 3 of 12 tt seeds stopped at the HANDOVER edge with the default step (design review). In hand-run decks of the reworked cell, 3 of 12 seeds at fast -40 C stopped there with the default step, and 2 of 30 stopped at RAMP_EN with a 5 ns maximum step while the finishing switch was a PMOS with its well on VREF.
@@ -270,3 +271,23 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Seen: with the stand-in PMOS on SS replaced by touna_ota (INN on SS, biased by touna_bias, touna_comp on EAO) and INP tied straight to SS, the soft-start bench's operating point at tt, -40 C missed both gmin and source stepping and fell back to a transient, and the ramp was 0.46 us longer, because SS also charged INP's gates.
 - Cause: in the regulator the loop holds INP at SS and supplies INP's charge from the divider; tied to SS in the bench, INP's pair half became part of SS's load and the open amplifier's two inputs formed one node.
 - Fix: a voltage-controlled source in the bench makes INP follow SS, so SS carries INN alone, as in the regulator. With EAO forced to either rail the ramp moved by less than 1 ns. `signoff sim signoff/touna.toml softstart --corner tt,slow,fast -j 3` (186 runs, none lost): ramp 105.3 us to 106.5 us at tt, 127.4 us to 128.6 us at slow, 85.64 us to 86.85 us at fast; each run takes about 3.5 times the CPU of the stand-in's, mostly in the extracted amplifier.
+
+## Error bench lost a mismatch sample to the shifters' weak latch
+- Seen: in `make mismatch` on commit 54cea49, slow sample 94 of 200 gave no figures: dynamic and true gmin stepping and source stepping all failed, and with no transient fallback the run stopped. At the last step of source stepping, VIN at 1.85 V, RAMP_EN_H sat at 15 mV with its complement at 0.89 V. The other 599 runs solved by gmin stepping.
+- Cause: the one found before ("Regulator's operating point missed by Newton at ff, -40 C"): each enable line was held high only by its latch's 0.3u/2u PMOS, so under gmin the lines sagged to mid-rail.
+- Fix: each shifter's latch now drives its two lines through an inverter on VIN (2u PMOS, 1u NMOS, l = 0.45u), so the lines are held by devices with about thirty times the latch PMOS's W/L, and the latch nodes stay inside the cell. On its own that made the lines dip further below ground as they rose, -33 mV at fast 125 C, because LB's fast fall kicks OUT through the drivers' gate-drain capacitance; the hand-run soft-start bench at fast 125 C, no mismatch, gave:
+
+| change | RAMP_EN and HANDOVER, lowest | DONE or CO, lowest |
+|---|---|---|
+| drivers only | -33.3 mV | -10.2 mV (DONE) |
+| drivers at l = 2u, pull-downs 1u | -121 mV to -156 mV | -6.0 mV |
+| pull-downs 1u x 1 | -10.1 mV | -10.3 mV |
+| PMOS gate capacitors 8u x 4u from each line to VIN, pull-downs 1u | -4.8 mV | -9.0 mV (DONE, -9.6 mV at fast -40 C) |
+| and XMCOH at l = 10u | -4.8 mV | -7.9 mV (CO) |
+| and XMCOH at l = 7u | -4.8 mV | -6.4 mV (CO) |
+| and pull-downs 2u x 2 | -6.3 mV (-7.3 mV at fast -40 C) | -6.5 mV (CO) |
+| and pull-downs 4u x 4, as before (kept) | -8.1 mV (-9.3 mV at fast -40 C) | -6.5 mV (CO) |
+
+- The pull-downs stay at 4u x 4. At 2u x 2, `signoff sim signoff/touna.toml softstart_loop --corner tt,slow,fast --at temp=-40,125` found no operating point at slow -40 C, slow 125 C and fast -40 C, and the model bench's bias deck none at slow: in source stepping, with DVDD scaled down, the pull-down no longer flips the latch, and gmin stepping failed as well. A latch PMOS of l = 4u with 2u x 2 failed at tt and slow -40 C. With 4u x 4 all six soft-start loop points and the model bench at slow solved, with the margins of before (57.5 deg to 70.3 deg). The long drivers failed because a conducting channel of 2u adds half its gate capacitance to the drain.
+- The soft-start bench then lost one run of 180 (tt -40 C sample 9) on a failed transient operating point; 36 of its 186 runs had fallen back to the transient. It now gives gmin stepping 400 iterations a step and steps of 3, as the regulator benches do, and keeps the fallback: without it, 12 of 186 runs found no operating point, and each of those 12 solved with it, run by hand.
+
