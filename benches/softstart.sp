@@ -6,16 +6,15 @@ softstart
 .include $ROOT/cells/touna_bias.spice
 .include $ROOT/cells/touna_ota.spice
 .include $ROOT/cells/touna_comp.spice
-* rshunt puts 10 TOhm from every node to ground, 0.4 pA at most: without it the operating point at ff -40 C
-* ended in NaN on about one mismatch seed in thirty, whichever small edit was made to the cell
-* itl2 and gminfactor give gmin stepping 400 Newton iterations a step and steps of 3, as in the regulator
-* benches; the transient fallback stays, since the operating point here is the power-up state with the
-* enables low, and without the fallback 12 of 186 runs found none
-.option method=gear reltol=1e-4 rshunt=1e13 itl2=400 gminfactor=3
-VIN vin 0 {vdd}
-VDD dvdd 0 {dvdd}
+* rshunt puts 10 TOhm from every node to ground, 0.4 pA at most, so that no node is held by leakage alone
+.option method=gear reltol=1e-4 rshunt=1e13
+* power-up from 0 V over 1 us, run with uic: the operating point with the enables low, the soft-start's
+* idle state, was missed by gmin and source stepping on about one run in seventeen, and by the transient
+* fallback as well on about one in 180; the ramp starts 4 us after the supplies
+VIN vin 0 pwl(0 0 1u {vdd})
+VDD dvdd 0 pwl(0 0 1u {dvdd})
 * reference through its 10 kOhm source
-VREFS vrefsrc 0 0.6
+VREFS vrefsrc 0 pwl(0 0 1u 0.6)
 RREF vrefsrc vref 10k
 * RAMP_EN at 5 us, HANDOVER at 165 us, from DVDD-level pins
 VRAMP ramppin 0 pwl(0 0 5u 0 5.003u {dvdd})
@@ -28,7 +27,7 @@ XBH dvdd 0 handpad handbuf touna_inbuf
 XLH dvdd vin 0 handbuf hand handb touna_levelshift
 XSS vin 0 vref ss rampen rampenb hand handb touna_softstart
 * load: the amplifier's INN with its bias and lead network, on a supply of their own
-VL vinl 0 {vdd}
+VL vinl 0 pwl(0 0 1u {vdd})
 XSHIFTBIAS dvdd vinl 0 dvdd biasen biasenb touna_levelshift
 XBIAS vinl 0 dvdd biasen biasenb pbias nbias biasok touna_bias
 * the regulator's loop holds INP at SS and supplies INP's charge, so SS does not
@@ -45,7 +44,7 @@ save v(ss) v(vref) v(ramppin) v(dvdd) v(vin) i(VREFS) i(VIN) i(VL) v(rampen) v(r
 + v(xss.xbody.hold) v(xss.xbody.gate) v(xss.xbody.top) v(xss.xbody.ampd) v(xss.sense)
 + v(xss.xbody.co) v(xss.xbody.cd) v(xss.xbody.done) v(xss.xbody.doneb)
 * a 50 ns maximum step: with the default, some mismatch seeds stopped on 'timestep too small' at the enable edges
-tran 20n 200u 0 50n
+tran 20n 200u 0 50n uic
 let iref = -i(VREFS)
 let ron = (v(ss) - v(vref))/10e-6
 let vdh = v(dvdd)[0]/2

@@ -15,7 +15,7 @@ The datasheet, doc/datasheet.md, has the block diagram, the pins, the conditions
 | touna_comp | Rz (rppd, 200 kOhm) in series with Cc (cap_cmim, 150 pF) from EAO to VIN |
 | touna_buffer | PMOS source follower from EAO to PG, 20 uA; EAO and PG held at VIN and the drain open while RAMP_EN is low |
 | touna_pass | pass PMOS (3.2 mm), rppd divider of 2 x 15 kOhm, Cff of 60 pF |
-| touna_softstart_body | VREF plus a PTAT offset held across 670 kOhm of rppd, one strongly inverted copy of that current from VIN into C_ss (34 pF), a comparator that stops it between 6.7 mV below and 0.4 mV above VREF, a 260 kOhm switch that closes the rest; HANDOVER switch |
+| touna_softstart_body | VREF plus a PTAT offset held across 670 kOhm of rppd, one strongly inverted copy of that current from VIN into C_ss (34 pF), a comparator that stops it between 8.2 mV below and 0.03 mV above VREF, a 260 kOhm switch that closes the rest; HANDOVER switch |
 | touna_softstart | joins the body's resistor node to its amplifier input, which the soft-start loop bench opens |
 | touna_levelshift | DVDD to VIN shifter: a latch whose lines are driven by inverters on VIN, no static current, off when DVDD is absent |
 | touna_inbuf | two-inverter input stage on DVDD |
@@ -84,15 +84,15 @@ Three items are open in signoff/pending:
 
 ### Accuracy
 
-The output error is judged by the error rows, whose 30 mismatch samples at each corner sweep the whole input range and load range. The terms below show where it comes from.
+The output error is judged by the error rows, whose 30 mismatch samples at each corner sweep the whole input range and load range. `make mismatch` runs the same bench with 200 samples at each corner (note "Mismatch and the output error"), and the terms below come from it where they can.
 
 | term | budget | this design | from |
 |---|---|---|---|
 | amplifier systematic offset | 0.3% | 0.06% (0.38 mV at the input) | amplifier bench, tt, extracted, CI run |
-| amplifier random offset, 3 sigma | 0.7% | 0.33% (2.0 mV at the input) | derived from the operating point, schematic (`signoff sim signoff/touna.toml ota_derived --schematic`) |
-| divider R1/R2 mismatch, 3 sigma | 0.3% | 0.34% (ratio sigma 0.23%) | a 20-seed run of the two resistors by hand outside CI, schematic |
+| amplifier random offset, 3 sigma | 0.7% | 0.37% to 0.41% (2.2 mV to 2.5 mV at the input, sigma 0.74 mV to 0.83 mV) | `make mismatch`, 200 samples at tt, slow and fast, extracted |
+| divider R1/R2 mismatch, 3 sigma | 0.3% | 0.37% (sigma 0.123% on VOUT) | `make mismatch`, same run, schematic |
 | line 2.7 V to 3.6 V and load 100 uA to 10 mA | 0.3% | inside the total below | error bench |
-| total, 3 sigma about the mean | 2% | -0.75% to +0.54% | error rows, CI run |
+| total, 3 sigma about the mean | 2% | -0.69% to +0.61% over the three corners (200 samples); @@CIERR@@ (30 samples) | `make mismatch`; error rows, CI run |
 
 The divider's mismatch is a little above its share, and the total keeps a wide margin, so the divider keeps its 114 um² a resistor.
 
@@ -104,15 +104,17 @@ For the drawn amplifier, signoff's DRC runs the kit's KLayout decks whole. Their
 
 | command | what it does |
 |---|---|
-| `make wake` | builds the sequencer library and runs the whole-circuit wake-up at the typical corner, 100 uA, printing VOUT, the wake-up time and READY's margin |
+| `make wake` | builds the sequencer library, draws the layouts that the regulator's benches simulate, and runs the whole-circuit wake-up at the typical corner, 100 uA, printing VOUT, the wake-up time and READY's margin (WAKE_TIME in a fresh clone) |
 | `make gds` | draws the error amplifier's layout, build/gds/touna_ota.gds, from layout/touna_ota.py with KLayout and the kit's PCells |
 | `make layout-plot` | draws the layout again and writes its picture, doc/touna_ota_layout.png |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow |
 | `make plots` | installs matplotlib into build/venv from PyPI and writes the datasheet's curves, doc/touna_*.png, from `signoff sim` runs of plots/touna_plots.toml (about 3 minutes on 3 cores) |
+| `make crossings` | runs the noise, PSRR, error and loop benches once at each crossing of process, passives, temperature and supply ends, without mismatch, into build/crossings (note "Crossings of process, temperature and supply") |
+| `make mismatch` | runs the error bench with 200 mismatch samples at tt, slow and fast on the extracted amplifier, and at tt on every block's schematic, into build/mismatch (note "Mismatch and the output error") |
 | `make unit` | runs the tests of the benches' own parsing and arithmetic (tests/test_*.py) |
 | `make test` | draws the layout, runs the unit tests, runs `signoff run` on each configuration in signoff/, then prints the open items |
 
-`make` alone builds the sequencer library, and stops with a message when PDK_ROOT, ngspice, Verilator, Icarus, signoff, KLayout, OpenROAD, Yosys or the flow scripts are missing. `.ci/run` installs make, a C++ compiler, KLayout and Icarus from Debian's packages when they are missing, and runs `make test`.
+`make` alone builds the sequencer library, and stops with a message when PDK_ROOT, ngspice, Verilator, Icarus, signoff, KLayout, OpenROAD, Yosys or the flow scripts are missing. `make crossings` and `make mismatch` run JOBS simulations side by side, one a core unless it is given (`make mismatch JOBS=4`). `.ci/run` installs make, a C++ compiler, KLayout, Icarus and git from Debian's packages when they are missing, checks that `make wake` in a clean clone of the commit reaches every step it needs, and runs `make test`.
 
 ## Files
 
