@@ -75,11 +75,10 @@ The figures are from the CI run (`make test`, which runs `signoff run` on signof
 | sequencer's worst hold slack, same | 0.123 ns | | | at least 0 | flow_hold |
 | sequencer's routing violations | 0 | | | 0 | flow_violations |
 
-The EAO window rows give the corner where each margin is least; at the other corners it is larger. The flow times the standard cells' own corners, and the reset test and sequence_checks have no analog corner. Every other built row of both configurations is met at all three corners, except enable_outputs_low. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). Every bench that solves the whole regulator sets 10 TOhm shunts from each node to ground, without which its operating point failed on some corners (design failures note). The CI run took 21.5 minutes on 8 cores and 104 CPU-minutes (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME), building the sequencer library and the amplifier's GDS first: the regulator's rows took 10.0 minutes, its planted faults 11.0, and the amplifier's configuration under a minute.
+The EAO window rows give the corner where each margin is least; at the other corners it is larger. The flow times the standard cells' own corners, and the reset test and sequence_checks have no analog corner. Every other built row of both configurations is met at all three corners. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). Every bench that solves the whole regulator sets 10 TOhm shunts from each node to ground, without which its operating point failed on some corners (design failures note). The CI run took 21.5 minutes on 8 cores and 104 CPU-minutes (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME), building the sequencer library and the amplifier's GDS first: the regulator's rows took 10.0 minutes, its planted faults 11.0, and the amplifier's configuration under a minute.
 
-Three items are open in signoff/pending:
+Two items are open in signoff/pending:
 - Circuit fault one, which must move the model's wake-up past its row. HANDOVER comes at a count and bounds the wake-up near 166 us, so the doubled C_ss moves the model's wake-up only to about 163 us. It stays planted as a listed miss on model_wake; the same patch is caught on the transistors' ramp row, on the model's ramp row and by the sequencer's bench. The planted BIAS_OK fault is caught on model_wake.
-- The enable lines' dip at their own edges, -14.7 mV at fast 125 C against -10 mV, after three attempts on the level shifter.
 - VIN rising slowly with PD low, for which the condition of use in the datasheet stands in.
 
 ### Accuracy
@@ -89,10 +88,10 @@ The output error is judged by the error rows, whose 30 mismatch samples at each 
 | term | budget | this design | from |
 |---|---|---|---|
 | amplifier systematic offset | 0.3% | 0.06% (0.38 mV at the input) | amplifier bench, tt, extracted, CI run |
-| amplifier random offset, 3 sigma | 0.7% | 0.37% to 0.41% (2.2 mV to 2.5 mV at the input, sigma 0.74 mV to 0.83 mV) | `make mismatch`, 200 samples at tt, slow and fast, extracted |
-| divider R1/R2 mismatch, 3 sigma | 0.3% | 0.37% (sigma 0.123% on VOUT) | `make mismatch`, same run, schematic |
+| amplifier random offset, 3 sigma | 0.7% | 0.41% to 0.45% (2.4 mV to 2.7 mV at the input, sigma 0.81 mV to 0.90 mV) | `make mismatch`, 200 samples at tt, slow and fast, extracted |
+| divider R1/R2 mismatch, 3 sigma | 0.3% | 0.31% (sigma 0.104% on VOUT) | `make mismatch`, same run, schematic |
 | line 2.7 V to 3.6 V and load 100 uA to 10 mA | 0.3% | inside the total below | error bench |
-| total, 3 sigma about the mean | 2% | -0.69% to +0.61% over the three corners (200 samples); @@CIERR@@ (30 samples) | `make mismatch`; error rows, CI run |
+| total, 3 sigma about the mean | 2% | -0.63% to +0.59% over the three corners (200 samples); @@CIERR@@ (30 samples) | `make mismatch`; error rows, CI run |
 
 The divider's mismatch is a little above its share, and the total keeps a wide margin, so the divider keeps its 114 um² a resistor.
 

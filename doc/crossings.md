@@ -22,18 +22,18 @@ The three locked corners pair slow transistors and wcs passives with -40 C and 2
 `make crossings` draws the amplifier and runs:
 
 ```
-signoff sim benches/crossings/touna_crossings.toml noise psrr dcerr --corner slow,fast,ss_bcs,ff_wcs,sf,fs --at temp=-40,125 --at vdd=2.7,3.6 --samples 0 -j 3 --out build/crossings/noise_psrr_dcerr
-signoff sim benches/crossings/touna_crossings.toml loop --corner slow,fast,ss_bcs,ff_wcs,sf,fs --at temp=-40,125 --at vdd=2.7,3.6 --samples 0 --at iload=1e-4,1e-2 --at esr=0.01,0.1 -j 3 --out build/crossings/loop
+signoff sim benches/crossings/touna_crossings.toml noise psrr dcerr --corner slow,fast,ss_bcs,ff_wcs,sf,fs --at temp=-40,125 --at vdd=2.7,3.6 --samples 0 -j $(JOBS) --out build/crossings/noise_psrr_dcerr
+signoff sim benches/crossings/touna_crossings.toml loop --corner slow,fast,ss_bcs,ff_wcs,sf,fs --at temp=-40,125 --at vdd=2.7,3.6 --samples 0 --at iload=1e-4,1e-2 --at esr=0.01,0.1 -j $(JOBS) --out build/crossings/loop
 ```
 
-Each leaves spec/table.md, spec/values.csv and its run folders under its build/crossings/ folder. The target fails when either command fails.
+JOBS defaults to the machine's core count. Each command leaves spec/table.md, spec/values.csv and its run folders under its build/crossings/ folder. The target fails when either command fails.
 
 ## Results
 
-The figures below come from one run of `make crossings` on commit 79bf82d: 168 runs, 2262 s of user CPU time and 22 s of system time, 12 min 53 s at -j 3, the layout's redraw included.
+The figures below come from one run of `make crossings` on commit 2df6584, with the level shifters' driven outputs: 168 runs, 905 s of user CPU time and 16 s of system time, 2 min 23 s at JOBS=7, the layout's redraw included. A second run gave the same tables.
 
 - Every row was met at every crossing, and no run gave no value, so the run adds no row and no pending entry.
-- No run started a transient operating point. Newton solved every operating point by gmin stepping, except four in the loop bench's two runs at fs, -40 C, 2.7 V and 10 mA, which gmin stepping missed and source stepping solved.
+- No run started a transient operating point or source stepping: dynamic gmin stepping solved all 432 operating points. On commit 79bf82d, before the shifters drove their outputs, four of the loop bench's at fs, -40 C, 2.7 V and 10 mA needed source stepping, and the run took 2262 s of CPU.
 - The tightest figures are the amplifier's output window. EAO comes within 23 mV of VIN - 0.9 V at ff_wcs, 125 C (over the error bench's sweep, and in the loop bench at 3.6 V and 100 uA), and within 39 mV of 0.8 V at ss_bcs, -40 C (over the error bench's sweep, and in the loop bench at 2.7 V and 10 mA). Both pair the passives against the transistors, which the locked corners do not.
 - The least gain margin is 15.65 dB (sf, -40 C, 3.6 V, 10 mA, 100 mOhm), the least phase margin 69.55 deg (fast, 125 C, 2.7 V, 100 uA, 10 mOhm), the most noise 22.39 uVrms (slow, 125 C, 2.7 V), the least PSRR 59.91 dB (fs, -40 C, 3.6 V), and the error spans -0.125% to +0.048%.
 
