@@ -24,8 +24,6 @@ XCC GZ GND cap_cmim w=10u l=10u                             ; 0.15 pF
 XMOFF1 GATE HOLD GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMOFF2 GATE HANDOVER GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMTG TAIL HANDOVER GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1    ; a floating tail after handover left the regulator's operating point unsolved
-XMTGR TAIL RAMP_ENB GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1  ; before the ramp TAIL and T2 would float between off switches,
-XMT2G T2 RAMP_ENB GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1    ; held by leakage alone, which leaves Newton badly conditioned
 
 * VREF plus offset across rppd, current from VIN
 XMO TOP GATE SENSE GND sg13_hv_nmos w=40u l=1u ng=8         ; wide: low Vgs keeps GATE below TAIL at ss -40 C
@@ -44,8 +42,6 @@ XMCS C1 GND VIN VIN sg13_hv_pmos w=0.3u l=20u ng=1          ; 0.6 uA to 2.4 uA
 XMCR C2 RAMP_ENB C1 VIN sg13_hv_pmos w=0.5u l=4u ng=1       ; long, as XMTR
 XMCH CTAIL HANDOVER C2 VIN sg13_hv_pmos w=0.5u l=0.45u ng=1
 XMCG CTAIL HANDOVER GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1    ; as XMTG
-XMCGR CTAIL RAMP_ENB GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1  ; as XMTGR
-XMC2G C2 RAMP_ENB GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1    ; as XMT2G
 XMP1 CO VREF CTAIL VIN sg13_hv_pmos w=54u l=2u ng=9         ; nine units against XMP2's eight: SS stops 8.2 mV below to 0.03 mV above VREF (30 samples, -40 C and 125 C, tt, slow and fast)
 XMP2 CD SS CTAIL VIN sg13_hv_pmos w=48u l=2u ng=8
 XMN1 CD CD GND GND sg13_hv_nmos w=1u l=20u ng=1

@@ -266,6 +266,7 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Fix: the noise, PSRR, loop, error, quiescent and soft-start loop benches give gmin stepping 400 Newton iterations a step and steps of 3 (itl2 and gminfactor, from 50 and 10), and turn off ngspice's default transient fallback (`optran 1 1 1 0 0 0`), so that a missed operating point stops the run and fails its rows rather than passing on a transient's end. `signoff sim signoff/touna.toml noise psrr loop dcerr iq softstart_loop --corner tt,slow,fast -j 3` (123 runs, the error bench's 90 mismatch samples included) solved every operating point by gmin stepping, with the figures of the earlier runs above (18.81 uVrms at tt, 62.03 dB at slow, least gain margin 16.5 dB, least phase margin 70.0 deg, 114.9 uA at tt), and `make crossings` (168 runs, doc/crossings.md) solved all but four by gmin stepping and those by source stepping.
 - Also tried: 400 iterations for the operating point and for each step (itl1 and itl2) with steps of 10 missed fewer of the hand-run points (none of the 150 random points of which the defaults missed 13, and 3 of another 300, against 5 and 4 with the settings kept), but in the same confirm command it lost the error bench's slow sample 23 and took 1835 s of CPU against 1509 s. itl2 alone at 400 missed the soft-start loop bench's point at slow, -40 C.
 - Left: which points a setting solves moves with any edit of the circuit or the options, and about 2% of the hand-run random points are still missed. The shifters' weak outputs remain the root; a latch that drives its output harder would make the solve robust.
+- Later: the long mismatch run lost one sample to the same cause, and the shifters now drive their lines from inverters on VIN ("Error bench lost a mismatch sample to the shifters' weak latch"). `make crossings` then solved all 432 operating points by dynamic gmin stepping, with no source stepping.
 
 ## Soft-start bench's operating point with the amplifier as its load
 - Seen: with the stand-in PMOS on SS replaced by touna_ota (INN on SS, biased by touna_bias, touna_comp on EAO) and INP tied straight to SS, the soft-start bench's operating point at tt, -40 C missed both gmin and source stepping and fell back to a transient, and the ramp was 0.46 us longer, because SS also charged INP's gates.
