@@ -15,7 +15,7 @@ The datasheet, doc/datasheet.md, has the block diagram, the pins, the conditions
 | touna_comp | Rz (rppd, 200 kOhm) in series with Cc (cap_cmim, 150 pF) from EAO to VIN |
 | touna_buffer | PMOS source follower from EAO to PG, 20 uA; EAO and PG held at VIN and the drain open while RAMP_EN is low |
 | touna_pass | pass PMOS (3.2 mm), rppd divider of 2 x 15 kOhm, Cff of 60 pF |
-| touna_softstart_body | VREF plus a PTAT offset held across 670 kOhm of rppd, one strongly inverted copy of that current from VIN into C_ss (34 pF), a comparator that stops it between 8.2 mV below and 0.03 mV above VREF, a 260 kOhm switch that closes the rest; HANDOVER switch |
+| touna_softstart_body | VREF plus a PTAT offset held across 670 kOhm of rppd, one strongly inverted copy of that current from VIN into C_ss (34 pF), a comparator that stops it between 8.2 mV below and 0.2 mV above VREF, a 260 kOhm switch that closes the rest; HANDOVER switch |
 | touna_softstart | joins the body's resistor node to its amplifier input, which the soft-start loop bench opens |
 | touna_levelshift | DVDD to VIN shifter: a latch whose lines are driven by inverters on VIN, no static current, off when DVDD is absent |
 | touna_inbuf | two-inverter input stage on DVDD |
@@ -27,7 +27,7 @@ The real-number model (model/touna.sv, model/touna_analog.sv) wraps the sequence
 
 ## Results
 
-The figures are from the CI run (`make test`, which runs `signoff run` on signoff/touna.toml and signoff/touna_ota.toml) in a fresh clone. The regulator's benches simulate the amplifier's extracted layout (capacitance only) and the schematics of the other blocks. The amplifier's own rows are on its extracted layout alone. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives), at the supply of the corner unless the row gives one. (project) marks the project's own rows.
+The figures are from the CI run on commit b9689b8 (`make test`, which runs `signoff run` on signoff/touna.toml and signoff/touna_ota.toml) in a fresh clone. The regulator's benches simulate the amplifier's extracted layout (capacitance only) and the schematics of the other blocks. The amplifier's own rows are on its extracted layout alone. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives), at the supply of the corner unless the row gives one. (project) marks the project's own rows.
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
@@ -35,29 +35,29 @@ The figures are from the CI run (`make test`, which runs `signoff run` on signof
 | wake-up to within 2% and within 1.176 V to 1.224 V, 10 mA, 2.7 V | 118.3 us | 140.3 us | 99.0 us | at most 200 us | wake |
 | VOUT at the end of that run | 1.1997 V | 1.1994 V | 1.2004 V | 1.176 V to 1.224 V | wake_final_level (project) |
 | READY after the output is within 2%, 100 uA | 143.7 us | 121.3 us | 163.0 us | at least 0 | ready_after_regulation |
-| peak input current at wake-up, 10 mA, 2.7 V | 21.7 mA | 19.6 mA | 24.4 mA | at most 30 mA | inrush (stretch) |
-| soft-start ramp, 0 to 98% of VREF, 30 samples at -40 C and at 125 C | 105.5 to 106.8 us | 127.7 to 128.9 us | 85.8 to 87.1 us | 85 us to 130 us | ramp_time (project) |
-| current drawn from VREF during the ramp, same samples | at most 0.022 uA | at most 0.016 uA | at most 0.027 uA | at most 0.5 uA | ramp_reference_current (project) |
-| HANDOVER resistance, -40 C and 125 C, worst sample | 68, 128 Ohm | 92, 185 Ohm | 59, 108 Ohm | at most 1 kOhm | handover_resistance (project) |
-| lowest soft-start gate, -40 C to 125 C | -3.9 mV | -3.7 mV | -4.3 mV | at least -10 mV | softstart_gate_low (project) |
-| lowest enable line at its own edge, -40 C to 125 C | -10.4 mV | -6.4 mV | -14.7 mV | at least -10 mV | enable_outputs_low (project, unmet) |
+| peak input current at wake-up, 10 mA, 2.7 V | 21.7 mA | 19.6 mA | 29.3 mA | at most 30 mA | inrush (stretch) |
+| soft-start ramp, 0 to 98% of VREF, 30 samples at -40 C and at 125 C | 105.4 to 106.5 us | 127.5 to 128.6 us | 85.8 to 86.9 us | 85 us to 130 us | ramp_time (project) |
+| current drawn from VREF during the ramp, same samples | at most 0.023 uA | at most 0.017 uA | at most 0.027 uA | at most 0.5 uA | ramp_reference_current (project) |
+| HANDOVER resistance, -40 C and 125 C, worst sample | 68, 127 Ohm | 92, 184 Ohm | 59, 107 Ohm | at most 1 kOhm | handover_resistance (project) |
+| lowest soft-start gate, -40 C to 125 C | -5.8 mV | -5.4 mV | -6.5 mV | at least -10 mV | softstart_gate_low (project) |
+| lowest enable line at its own edge, -40 C to 125 C | -8.2 mV | -6.8 mV | -9.3 mV | at least -10 mV | enable_outputs_low (project) |
 | soft-start loop phase margin, worst of -40 C and 125 C | 63.4 deg | 68.1 deg | 57.5 deg | at least 45 deg | softstart_pm (project) |
 | VOUT step at HANDOVER, 10 mA, 2.7 V | -0.08 mV | +0.38 mV | -0.06 mV | | |
 | output noise, 10 Hz to 100 kHz, 10 mA | 18.8 uVrms | 16.9 uVrms | 21.3 uVrms | at most 40 uVrms | noise |
 | its shares: amplifier, VREF's source, divider | 15.5, 7.7, 7.3 uVrms | 14.0, 6.7, 6.7 uVrms | 17.5, 9.0, 8.0 uVrms | sum within 3% of the total | noise_share_sum (project) |
 | output spot noise at 10 kHz, 10 mA | 57.1 nV/rtHz | 51.7 nV/rtHz | 64.1 nV/rtHz | at most 100 nV/rtHz | spot_noise (stretch) |
 | PSRR at 1 kHz, 10 mA, 2.7 V | 62.5 dB | 62.0 dB | 62.7 dB | at least 50 dB | psrr |
-| output error, 3 sigma of 30 mismatch samples, over line and load | -0.72% to +0.48% | -0.75% to +0.45% | -0.66% to +0.54% | within 2% | error_low, error_high |
+| output error, 3 sigma of 30 mismatch samples, over line and load | -0.61% to +0.54% | -0.62% to +0.51% | -0.55% to +0.61% | within 2% | error_low, error_high |
 | phase margin, least over 100 uA to 10 mA and both ESR values | 78.1 deg | 82.8 deg | 70.0 deg | at least 45 deg | phase_margin |
 | gain margin, same | 16.9 dB | 16.5 dB | 17.5 dB | at least 10 dB | gain_margin (project) |
 | crossover at 100 uA and at 10 mA, ESR 10 mOhm | 20.1 kHz, 713 kHz | 22.6 kHz, 743 kHz | 16.0 kHz, 643 kHz | | |
-| EAO above 0.8 V, least over line, load and mismatch | | 55 mV | | at least 0 | dcerr_eao_low_margin (project) |
-| EAO below VIN - 0.9 V, least over line, load and mismatch | | | 55 mV | at least 0 | dcerr_eao_high_margin (project) |
+| EAO above 0.8 V, least over line, load and mismatch | | 56 mV | | at least 0 | dcerr_eao_low_margin (project) |
+| EAO below VIN - 0.9 V, least over line, load and mismatch | | | 54 mV | at least 0 | dcerr_eao_high_margin (project) |
 | quiescent current, 100 uA load | 114.9 uA | | | at most 150 uA | quiescent |
 | power-down input current, output emptied | | | 0.39 uA | at most 2 uA | power_down |
 | VOUT while that current is read | | | 3.8 uV | at most 10 mV | power_down_discharged (project) |
-| bias start-up to 95% | 0.058 us | 0.068 us | 0.072 us | at most 10 us | bias_startup_time |
-| READY after the output is within 2%, restart after 100 us of power-down, 100 uA | 127.0 us | 95.5 us | 154.6 us | at least 0 | ready_after_restart (project) |
+| bias start-up to 95% | 0.065 us | 0.073 us | 0.082 us | at most 10 us | bias_startup_time |
+| READY after the output is within 2%, restart after 100 us of power-down, 100 uA | 127.0 us | 95.7 us | 154.6 us | at least 0 | ready_after_restart (project) |
 | VIN 300 us after DVDD: READY after regulation, peak input current, 10 mA | 144.0 us, 21.7 mA | | | at least 0, at most 30 mA | late_vin_ready, late_vin_inrush (project) |
 | amplifier gain, EAO at 0.8 V, worst of -40 C, 27 C and 125 C | 98.4 dB | 102.3 dB | 94.7 dB | at least 80 dB | ota_gain_low (project) |
 | amplifier gain, EAO at VIN - 0.9 V, same | 100.3 dB | 110.1 dB | 91.4 dB | at least 80 dB | ota_gain_high (project) |
@@ -65,7 +65,7 @@ The figures are from the CI run (`make test`, which runs `signoff run` on signof
 | amplifier input noise at 1 kHz, same | 84.6 nV/rtHz | 87.3 nV/rtHz | 82.0 nV/rtHz | at most 100 nV/rtHz | ota_noise_1k (project) |
 | amplifier area, drawn | 8187 um² | | | | |
 | real-number model's wake-up, 10 mA, 2.7 V, parameters from the model bench's block runs | 118.1 us | 139.9 us | 98.9 us | at most 200 us | model_wake |
-| model's wake-up against the transistors', same point | -0.21% | -0.33% | -0.10% | within 10% | model_wake_agreement |
+| model's wake-up against the transistors', same point | -0.21% | -0.33% | -0.12% | within 10% | model_wake_agreement |
 | model's VOUT at the end of that run | 1.1997 V | 1.1994 V | 1.2004 V | 1.176 V to 1.224 V | model_final_level (project) |
 | model's ramp, 0 to 98% of VREF | 106.6 us | 128.3 us | 87.4 us | 85 us to 130 us | model_ramp_time (project) |
 | sequencer bench around the model, failed checks of 719, parameters from the corner's block runs | 0 | 0 | 0 | 0 | logic_bench (tt), logic_bench_corners (project) |
@@ -75,10 +75,10 @@ The figures are from the CI run (`make test`, which runs `signoff run` on signof
 | sequencer's worst hold slack, same | 0.123 ns | | | at least 0 | flow_hold |
 | sequencer's routing violations | 0 | | | 0 | flow_violations |
 
-The EAO window rows give the corner where each margin is least; at the other corners it is larger. The flow times the standard cells' own corners, and the reset test and sequence_checks have no analog corner. Every other built row of both configurations is met at all three corners. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). Every bench that solves the whole regulator sets 10 TOhm shunts from each node to ground, without which its operating point failed on some corners (design failures note). The CI run took 21.5 minutes on 8 cores and 104 CPU-minutes (`/usr/bin/time` around `.ci/run` in a fresh clone with an empty HOME), building the sequencer library and the amplifier's GDS first: the regulator's rows took 10.0 minutes, its planted faults 11.0, and the amplifier's configuration under a minute.
+At fast the peak input current comes 0.15 us after HANDOVER, where the level shifters' faster edge lifts SS by about 3.5 mV, 0.7 mA under its limit (design failures note, "HANDOVER's faster edge lifts SS"). The EAO window rows give the corner where each margin is least; at the other corners it is larger. The flow times the standard cells' own corners, and the reset test and sequence_checks have no analog corner. Every other built row of both configurations is met at all three corners. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). Every bench that solves the whole regulator sets 10 TOhm shunts from each node to ground, without which its operating point failed on some corners (design failures note). The CI run on commit b9689b8 took 23.4 minutes on 8 cores and 137 CPU-minutes (8140 s user, 70 s system; `/usr/bin/time -v` around `.ci/run` in a fresh clone with an empty HOME), building the sequencer library and the amplifier's GDS first: the regulator's rows took 15.5 minutes, its planted faults 7.4, and the amplifier's configuration under a minute.
 
 Two items are open in signoff/pending:
-- Circuit fault one, which must move the model's wake-up past its row. HANDOVER comes at a count and bounds the wake-up near 166 us, so the doubled C_ss moves the model's wake-up only to about 163 us. It stays planted as a listed miss on model_wake; the same patch is caught on the transistors' ramp row, on the model's ramp row and by the sequencer's bench. The planted BIAS_OK fault is caught on model_wake.
+- Circuit fault one, which must move the model's wake-up past its row. HANDOVER comes at a count and bounds the wake-up near 166 us, so the doubled C_ss moves the model's wake-up only to 162 us to 170 us (CI run). It stays planted as a listed miss on model_wake; the same patch is caught on the transistors' ramp row, on the model's ramp row and by the sequencer's bench. The planted BIAS_OK fault is caught on model_wake.
 - VIN rising slowly with PD low, for which the condition of use in the datasheet stands in.
 
 ### Accuracy
@@ -88,10 +88,10 @@ The output error is judged by the error rows, whose 30 mismatch samples at each 
 | term | budget | this design | from |
 |---|---|---|---|
 | amplifier systematic offset | 0.3% | 0.06% (0.38 mV at the input) | amplifier bench, tt, extracted, CI run |
-| amplifier random offset, 3 sigma | 0.7% | 0.41% to 0.45% (2.4 mV to 2.7 mV at the input, sigma 0.81 mV to 0.90 mV) | `make mismatch`, 200 samples at tt, slow and fast, extracted |
-| divider R1/R2 mismatch, 3 sigma | 0.3% | 0.31% (sigma 0.104% on VOUT) | `make mismatch`, same run, schematic |
+| amplifier random offset, 3 sigma | 0.7% | 0.37% to 0.41% (2.2 mV to 2.5 mV at the input, sigma 0.74 mV to 0.83 mV) | `make mismatch`, 200 samples at tt, slow and fast, extracted |
+| divider R1/R2 mismatch, 3 sigma | 0.3% | 0.37% (sigma 0.123% on VOUT) | `make mismatch`, same run, schematic |
 | line 2.7 V to 3.6 V and load 100 uA to 10 mA | 0.3% | inside the total below | error bench |
-| total, 3 sigma about the mean | 2% | -0.63% to +0.59% over the three corners (200 samples); @@CIERR@@ (30 samples) | `make mismatch`; error rows, CI run |
+| total, 3 sigma about the mean | 2% | -0.69% to +0.61% over the three corners (200 samples); -0.62% to +0.61% (30 samples) | `make mismatch`; error rows, CI run |
 
 The divider's mismatch is a little above its share, and the total keeps a wide margin, so the divider keeps its 114 um² a resistor.
 
@@ -103,7 +103,7 @@ For the drawn amplifier, signoff's DRC runs the kit's KLayout decks whole. Their
 
 | command | what it does |
 |---|---|
-| `make wake` | builds the sequencer library, draws the layouts that the regulator's benches simulate, and runs the whole-circuit wake-up at the typical corner, 100 uA, printing VOUT, the wake-up time and READY's margin (WAKE_TIME in a fresh clone) |
+| `make wake` | builds the sequencer library, draws the layouts that the regulator's benches simulate, and runs the whole-circuit wake-up at the typical corner, 100 uA, printing VOUT, the wake-up time and READY's margin (2 min 30 s of wall time and 287 s of CPU in a fresh clone of commit b9689b8 with an empty HOME) |
 | `make gds` | draws the error amplifier's layout, build/gds/touna_ota.gds, from layout/touna_ota.py with KLayout and the kit's PCells |
 | `make layout-plot` | draws the layout again and writes its picture, doc/touna_ota_layout.png |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow |

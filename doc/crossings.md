@@ -30,7 +30,7 @@ JOBS defaults to the machine's core count. Each command leaves spec/table.md, sp
 
 ## Results
 
-The figures below come from one run of `make crossings` on commit 2df6584, with the level shifters' driven outputs: 168 runs, 905 s of user CPU time and 16 s of system time, 2 min 23 s at JOBS=7, the layout's redraw included. A second run gave the same tables.
+The figures below come from one run of `make crossings` on commit b9689b8, with the level shifters' driven outputs: 168 runs, 777 s of user CPU time and 15 s of system time, 1 min 49 s at JOBS=8, the layout's redraw included. Two runs on commit 2df6584, whose soft-start had four more devices, gave the same tables.
 
 - Every row was met at every crossing, and no run gave no value, so the run adds no row and no pending entry.
 - No run started a transient operating point or source stepping: dynamic gmin stepping solved all 432 operating points. On commit 79bf82d, before the shifters drove their outputs, four of the loop bench's at fs, -40 C, 2.7 V and 10 mA needed source stepping, and the run took 2262 s of CPU.

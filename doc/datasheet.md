@@ -6,9 +6,9 @@ TOUNA is a linear regulator hard macro on IHP SG13G2 for the analog and clock ra
 
 - 18.8 uVrms of output noise from 10 Hz to 100 kHz at 10 mA (typical), 21.3 uVrms at most over the corners.
 - 62 dB of PSRR at 1 kHz and 10 mA, at 2.7 V input.
-- Output within -0.75% to +0.54% of 1.2 V over line, load and the three corners, at 3 sigma of mismatch, untrimmed.
+- Output within -0.62% to +0.61% of 1.2 V over line, load and the three corners, at 3 sigma of mismatch, untrimmed.
 - Stable from 100 uA to 10 mA with 1 uF and 10 mOhm to 100 mOhm of ESR: at least 70.0 degrees of phase margin and 16.5 dB of gain margin.
-- Wake-up to within 2% in 99 us to 140 us at 10 mA, with at most 24.4 mA drawn from VIN.
+- Wake-up to within 2% in 99 us to 140 us at 10 mA, with at most 29.3 mA drawn from VIN.
 - 115 uA of quiescent current; 0.39 uA at most in power-down.
 - A real-number SystemVerilog model for chip simulation, whose wake-up agrees with the transistors' within 0.4% at each corner.
 
@@ -26,7 +26,7 @@ TOUNA is a linear regulator hard macro on IHP SG13G2 for the analog and clock ra
                                  └── BIAS_OK <── constant-gm bias ─> OTA, buffer and soft-start currents
 ```
 
-The sequencer holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, and runs the soft-start for 150 cycles: a 0.2 uA copy, drawn from VIN, of a current set by VREF across rppd charges C_ss from 0 V; a comparator stops it between 8.2 mV below and 0.03 mV above VREF (30 mismatch samples at -40 C and 125 C at every corner; one of the 30 at slow, -40 C stops above VREF), a switch through 260 kOhm closes the rest, and the amplifier makes VOUT follow 2 SS. HANDOVER then ties the amplifier's input to VREF, and READY rises 100 cycles later. If BIAS_OK falls, the sequencer returns to waiting for the bias with the soft-start discharged.
+The sequencer holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, and runs the soft-start for 150 cycles: a 0.2 uA copy, drawn from VIN, of a current set by VREF across rppd charges C_ss from 0 V; a comparator stops it between 8.2 mV below and 0.2 mV above VREF (30 mismatch samples at -40 C and 125 C at every corner, CI run; two of the 30 at slow, -40 C stop above VREF), a switch through 260 kOhm closes the rest, and the amplifier makes VOUT follow 2 SS. HANDOVER then ties the amplifier's input to VREF, and READY rises 100 cycles later. If BIAS_OK falls, the sequencer returns to waiting for the bias with the soft-start discharged.
 
 ## Pins
 
@@ -62,12 +62,12 @@ The sequencer holds everything off while PD is 1. After PD falls it enables the 
 
 ## Electrical characteristics
 
-Every figure here is from the CI run of `make test`, which runs `signoff run signoff/touna.toml` in a fresh clone. Those benches simulate the amplifier's extracted layout (capacitance only) with the schematics of the other blocks, and the whole circuit runs with the sequencer co-simulated. Typical is the tt corner (3.3 V, 27 C). Minimum and maximum are taken over tt, slow (ss, 2.7 V, -40 C, worst-case passives) and fast (ff, 3.6 V, 125 C, best-case passives), and over the 30 mismatch samples where the row has them. A row's own supply or load overrides the corner's.
+Every figure here is from the CI run of `make test` on commit b9689b8, which runs `signoff run signoff/touna.toml` in a fresh clone. Those benches simulate the amplifier's extracted layout (capacitance only) with the schematics of the other blocks, and the whole circuit runs with the sequencer co-simulated. Typical is the tt corner (3.3 V, 27 C). Minimum and maximum are taken over tt, slow (ss, 2.7 V, -40 C, worst-case passives) and fast (ff, 3.6 V, 125 C, best-case passives), and over the 30 mismatch samples where the row has them. A row's own supply or load overrides the corner's.
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
 | output voltage after wake-up | 100 uA | 1.1992 | 1.1992 | 1.1997 | V |
-| output error, 3 sigma about the mean | 2.7 V to 3.6 V, 100 uA to 10 mA, 30 samples a corner | -0.75 | | +0.54 | % |
+| output error, 3 sigma about the mean | 2.7 V to 3.6 V, 100 uA to 10 mA, 30 samples a corner | -0.62 | | +0.61 | % |
 | output noise, 10 Hz to 100 kHz | 10 mA | 16.9 | 18.8 | 21.3 | uVrms |
 | output spot noise at 10 kHz | 10 mA | 51.7 | 57.1 | 64.1 | nV/rtHz |
 | PSRR at 1 kHz | 10 mA, 2.7 V | 62.0 | 62.5 | 62.7 | dB |
@@ -76,14 +76,14 @@ Every figure here is from the CI run of `make test`, which runs `signoff run sig
 | loop crossover | 100 uA, 10 mOhm | 16.0 | 20.1 | 22.6 | kHz |
 | loop crossover | 10 mA, 10 mOhm | 643 | 713 | 743 | kHz |
 | wake-up, PD falling to VOUT within 2% and within 1.176 V to 1.224 V | 10 mA, 2.7 V | 99.0 | 118.3 | 140.3 | us |
-| soft-start ramp, 0 to 98% of VREF | -40 C and 125 C, 30 samples each, at each corner | 85.8 | | 128.9 | us |
+| soft-start ramp, 0 to 98% of VREF | -40 C and 125 C, 30 samples each, at each corner | 85.8 | | 128.6 | us |
 | READY after VOUT is within 2% | 100 uA | 121.3 | 143.7 | 163.0 | us |
-| peak input current at wake-up | 10 mA, 2.7 V | 19.6 | 21.7 | 24.4 | mA |
+| peak input current at wake-up | 10 mA, 2.7 V | 19.6 | 21.7 | 29.3 | mA |
 | VOUT step at HANDOVER | 10 mA, 2.7 V | -0.08 | -0.08 | +0.38 | mV |
-| VREF current during the ramp | -40 C and 125 C, 30 samples each | 0.005 | | 0.027 | uA |
+| VREF current during the ramp | -40 C and 125 C, 30 samples each | 0.003 | | 0.027 | uA |
 | quiescent current, VIN current less load | 100 uA, tt only | | 114.9 | | uA |
 | power-down input current, output emptied | fast, 3.6 V, 125 C | | | 0.39 | uA |
-| bias start-up, enable to 95% of its current | | 0.058 | 0.058 | 0.072 | us |
+| bias start-up, enable to 95% of its current | | 0.065 | 0.065 | 0.082 | us |
 
 Output noise by source, from the noise bench's sums of the individual noise sources at 10 mA (CI run):
 
@@ -190,7 +190,7 @@ Against the transistors, in the CI run, at 2.7 V and 10 mA with a resistor load;
 |---|---|---|---|---|---|
 | tt | 118.1 us | 118.3 us | -0.21% | 106.6 us | 1.1997 V |
 | slow | 139.9 us | 140.3 us | -0.33% | 128.3 us | 1.1994 V |
-| fast | 98.9 us | 99.0 us | -0.10% | 87.4 us | 1.2004 V |
+| fast | 98.9 us | 99.0 us | -0.12% | 87.4 us | 1.2004 V |
 
 What the model leaves out:
 - noise, PSRR and any response to VIN other than the headroom limit and the bias threshold;

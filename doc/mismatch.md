@@ -22,26 +22,27 @@ JOBS defaults to the machine's core count. The error bench solves the operating 
 
 ## Results
 
-The figures below come from one run of `make mismatch` on commit 2df6584, with every other block a schematic: 800 runs, none lost, 6 min 30 s at JOBS=7 on this machine's 8 cores.
+The figures below come from one run of `make mismatch` on commit b9689b8, with every other block a schematic: 800 runs, none lost, 5 min 40 s at JOBS=8 on this machine's 8 cores.
 
 | figure | tt | slow | fast | tt, amplifier's schematic |
 |---|---|---|---|---|
-| output error, mean and 3 sigma, over line and load | -0.60% to +0.52% | -0.63% to +0.49% | -0.55% to +0.59% | -1.03% to +0.95% |
-| amplifier offset at the input, sigma | 0.86 mV | 0.81 mV | 0.90 mV | 1.81 mV |
-| amplifier offset, range of 200 samples | -2.94 to +1.69 mV | -2.69 to +1.71 mV | -2.82 to +2.00 mV | -6.07 to +3.90 mV |
-| divider's term on VOUT, sigma | 0.104% | 0.104% | 0.104% | 0.111% |
-| HANDOVER's drop, range | -0.12 nV | -0.12 nV | -6.8 nV to +0.6 nV | -0.03 nV |
-| VOUT at the operating point, range | 1.1944 to 1.2049 V | 1.1949 to 1.2048 V | 1.1947 to 1.2056 V | 1.1895 to 1.2098 V |
-| EAO above 0.8 V, least | 255 mV | 54 mV | 507 mV | 253 mV |
-| EAO below VIN - 0.9 V, least | 369 mV | 603 mV | 49 mV | 372 mV |
+| output error, mean and 3 sigma, over line and load | -0.67% to +0.55% | -0.69% to +0.52% | -0.61% to +0.61% | -1.19% to +0.85% |
+| amplifier offset at the input, sigma | 0.79 mV | 0.74 mV | 0.83 mV | 1.79 mV |
+| amplifier offset, range of 200 samples | -2.40 to +2.10 mV | -2.21 to +2.07 mV | -2.27 to +2.44 mV | -5.82 to +3.54 mV |
+| divider's term on VOUT, sigma | 0.123% | 0.123% | 0.123% | 0.120% |
+| HANDOVER's drop, range | -0.13 nV | -0.12 nV | -8.1 nV to +0.5 nV | -0.03 nV |
+| VOUT at the operating point, range | 1.1930 to 1.2077 V | 1.1936 to 1.2076 V | 1.1932 to 1.2084 V | 1.1872 to 1.2087 V |
+| EAO above 0.8 V, least | 255 mV | 55 mV | 507 mV | 254 mV |
+| EAO below VIN - 0.9 V, least | 368 mV | 602 mV | 49 mV | 373 mV |
 
-- The amplifier's offset is 0.81 mV to 0.90 mV at 1 sigma on the extracted layout, 2.4 mV to 2.7 mV or 0.41% to 0.45% of the output at 3 sigma. The divider adds 0.31% at 3 sigma, and HANDOVER nothing.
+- The amplifier's offset is 0.74 mV to 0.83 mV at 1 sigma on the extracted layout, 2.2 mV to 2.5 mV or 0.37% to 0.41% of the output at 3 sigma. The divider adds 0.37% at 3 sigma, and HANDOVER nothing.
 - The divider's term is the same at every corner because the resistors' mismatch draw does not depend on the transistors' corner, and each seed draws in the same order.
-- The EAO window is tightest at its floor at slow, 54 mV, and at its ceiling at fast, 49 mV.
+- The EAO window is tightest at its floor at slow, 55 mV, and at its ceiling at fast, 49 mV.
+- The first run of this target, on commit 54cea49 with the earlier level shifter, lost slow sample 94 on its operating point (design failures, "Error bench lost a mismatch sample to the shifters' weak latch") and gave 0.83 mV to 0.90 mV of offset sigma and -0.68% to +0.55% of error; the shifters' new devices moved the draw.
 
 ## Schematic against extracted amplifier
 
-With the amplifier's schematic, the offset's sigma is 1.81 mV, 2.1 times the extracted 0.86 mV at tt, and the error's 3-sigma span widens from 1.13% to 1.98%.
+With the amplifier's schematic, the offset's sigma is 1.79 mV, 2.3 times the extracted 0.79 mV at tt, and the error's 3-sigma span widens from 1.22% to 2.04%.
 
 - The threshold and mobility draws shrink with area, so they give the same spread whether a device of 16 fingers is one instance or sixteen.
 - The width and length draws do not shrink. In the schematic each device draws one length and one width for all its fingers; extracted, each finger draws its own, and the fingers of a device average them.

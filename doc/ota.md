@@ -70,7 +70,9 @@ With the kit's Pelgrom coefficients (7 mV um for hv NMOS, 4.5 mV um for hv PMOS)
 
     σ²(Vos) = Σ_i (g_i gm_i A_VT,i)² / (W_i L_i) / Gm_eff²
 
-The b devices dominate. The bench derives 2.0 mV at 3σ from the operating point, within the 4 mV budget.
+The b devices dominate. The bench derives 2.0 mV at 3σ from the operating point, within the 4 mV budget. The derivation leaves out the kit's width and length draws, which do not shrink with area.
+
+In the regulator, `make mismatch` (200 samples a corner, commit b9689b8, note "Mismatch and the output error") gives the extracted amplifier an offset sigma of 0.74 mV to 0.83 mV, 2.2 mV to 2.5 mV at 3σ, and its schematic 1.79 mV at tt: the schematic draws one width and one length for all the fingers of a device, the extracted layout one for each finger.
 
 ## Device sizes
 
@@ -191,7 +193,7 @@ Figures from `signoff sim signoff/touna.toml noise --corner C --at iload=0.01`, 
 
 ## Open items
 
-- The random offset is derived only; the error bench's mismatch run covers it in the regulator.
+- The amplifier's own bench has no mismatch; its random offset is measured in the regulator by `make mismatch` (Offset, above).
 - The power-down case (PBIAS = VIN, NBIAS = GND, EAO = VIN) is argued, not simulated in this bench. The power-down bench covers it in the regulator.
 - The bench has no mismatch samples, so the rows above hold the nominal amplifier only.
 
