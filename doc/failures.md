@@ -295,7 +295,7 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Kept: the soft-start bench powers its supplies and VREF up from 0 V over 1 us under uic and solves no operating point; the ramp still starts at 5 us. Hand-run, every lost and fallback deck ran, and the nominal ramps moved by 5 ns at most. In the CI run on commit b9689b8 the 186 runs of the soft-start bench all ran and every row was met: ramp 105.4 us to 106.5 us at tt, 127.5 us to 128.6 us at slow and 85.8 us to 86.9 us at fast; SS stops 8.2 mV below to 0.2 mV above VREF and is at most 0.46 mV above it before HANDOVER; the lowest enable line is -9.3 mV (fast -40 C) and the lowest gate -6.5 mV (fast 125 C).
 
 ## HANDOVER's faster edge lifts SS
-- Seen: in a CI run with the driven shifters and the idle-tail grounds, the input current at fast, 10 mA, 2.7 V peaked at 29.3 mA 0.15 us after HANDOVER, against 24.4 mA before. A hand-run copy of that wake deck showed VREF and SS rising 3.5 mV at HANDOVER and decaying over about 1 us, EAO falling 0.25 V and VOUT rising 2.5 mV. The soft-start bench at fast 125 C shows SS 3.35 mV above VREF after HANDOVER, where the earlier shifter gave none.
-- Cause: HANDOVER now rises within about a nanosecond from LB's fall, while HANDOVERB falls only after LT has risen through the weak latch PMOS, so XMH closes well before its dummy XMHD opens, and the dummy's charge no longer cancels XMH's.
+- Seen: in both CI runs with the driven shifters, with and without the idle-tail grounds, the input current at fast, 10 mA, 2.7 V peaked at 29.3 mA 0.15 us after HANDOVER, against 24.4 mA before. A hand-run copy of that wake deck showed VREF and SS rising 3.5 mV at HANDOVER and decaying over about 1 us, EAO falling 0.25 V and VOUT rising 2.5 mV. The soft-start bench at fast 125 C shows SS 3.35 mV above VREF after HANDOVER, where the earlier shifter gave none.
+- Cause, as far as the variants below show: HANDOVER now rises within about a nanosecond from LB's fall, while HANDOVERB falls only after LT has risen through the weak latch PMOS, so XMH closes well before its dummy XMHD opens, and the dummy's charge no longer cancels XMH's.
 - Tried, in the soft-start bench at fast 125 C: HANDOVERB driven from HANDOVER, +1.8 mV; HANDOVER driven from HANDOVERB, so that the dummy opens first, +1.4 mV, and with HANDOVER's pull-up at 0.3u/1u, none, but a line held that weakly is what the drivers were added to end. With HANDOVER driven from HANDOVERB, the soft-start loop bench's operating point failed at tt and slow -40 C, and gminfactor 10 solved tt only.
 - Left: the kept cell, with the inrush row met (29.3 mA at fast in the CI run, against 30 mA). The wake bench's VOUT step at HANDOVER, read after the edge has settled, does not show the 2.5 mV excursion; no row reads it.
