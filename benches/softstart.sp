@@ -47,7 +47,8 @@ save v(ss) v(vref) v(ramppin) v(dvdd) v(vin) i(VREFS) i(VIN) i(VL) v(rampen) v(r
 tran 20n 200u 0 50n uic
 let iref = -i(VREFS)
 let ron = (v(ss) - v(vref))/10e-6
-let vdh = v(dvdd)[0]/2
+* the supplies start at 0 V, so each threshold takes its supply's final value
+let vdh = v(dvdd)[length(v(dvdd))-1]/2
 meas tran ten when v(ramppin)=$&vdh rise=1
 meas tran t98 when v(ss)=0.588 rise=1
 * peak during the ramp, after the first microsecond of switching
@@ -66,7 +67,7 @@ meas tran vref_handover find v(vref) at=164u
 let ss_over_mv = (v(ss) - v(vref))*1e3
 meas tran ss_over_vref_max_mv max ss_over_mv from=5u to=164.9u
 * a ramp that misses the comparator before HANDOVER has no stop point, so nothing is derived from these two
-let vinh = v(vin)[0]/2
+let vinh = v(vin)[length(v(vin))-1]/2
 meas tran t_stop when v(xss.xbody.doneb)=$&vinh rise=1 from=5u to=164.9u
 meas tran stop_mv find ss_over_mv at=t_stop
 * every gate of the cell against its rails, from before RAMP_EN to after HANDOVER

@@ -42,7 +42,7 @@ XMCS C1 GND VIN VIN sg13_hv_pmos w=0.3u l=20u ng=1          ; 0.6 uA to 2.4 uA
 XMCR C2 RAMP_ENB C1 VIN sg13_hv_pmos w=0.5u l=4u ng=1       ; long, as XMTR
 XMCH CTAIL HANDOVER C2 VIN sg13_hv_pmos w=0.5u l=0.45u ng=1
 XMCG CTAIL HANDOVER GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1    ; as XMTG
-XMP1 CO VREF CTAIL VIN sg13_hv_pmos w=54u l=2u ng=9         ; nine units against XMP2's eight: SS stops 8.2 mV below to 0.2 mV above VREF (30 samples, -40 C and 125 C, tt, slow and fast)
+XMP1 CO VREF CTAIL VIN sg13_hv_pmos w=54u l=2u ng=9         ; nine units against XMP2's eight: SS stops 6.6 mV below to 0.4 mV above VREF (30 samples, -40 C and 125 C, tt, slow and fast)
 XMP2 CD SS CTAIL VIN sg13_hv_pmos w=48u l=2u ng=8
 XMN1 CD CD GND GND sg13_hv_nmos w=1u l=20u ng=1
 XMN2 CO CD GND GND sg13_hv_nmos w=1u l=20u ng=1

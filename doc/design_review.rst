@@ -222,7 +222,7 @@ This table holds the faults found in the design with the ramp's mismatch, the ga
      - minor
      - The row ramp_stop_over_reference holds SS's highest value above VREF before HANDOVER at 2 mV or less, from the ramp rows' own runs; the cell comment, README and datasheet give the measured stop window.
      - ramp_stop_over_reference (project row, 30 samples, -40 C and 125 C, every corner).
-     - In the CI run SS is at most 0.46 mV above VREF before HANDOVER (slow, -40 C) against 2 mV, and the comparator stops it between 8.2 mV below and 0.2 mV above VREF, two of the 30 samples at slow, -40 C above it; the cell comment, README and datasheet give that window.
+     - In the CI run SS is at most 0.46 mV above VREF before HANDOVER (slow, -40 C) against 2 mV, and the comparator stops it between 6.6 mV below and 0.4 mV above VREF, four of the 30 samples at slow, -40 C above it (``signoff sim signoff/touna.toml softstart --corner tt,slow,fast`` after the bench's thresholds were corrected; the CI run read the stop point against a 0 V threshold); the cell comment, README and datasheet give that window.
    * - This table quoted superseded runs as the CI run's results: the least phase margin as 56.7 deg at slow, the 100 uA crossovers as 29.4, 45.4 and 15.6 kHz, the wake-up as 118.2, 142.1 and 97.4 us with 23.0 mA, the VREF current as 0.28 to 0.35 uA, the error as -0.43% to +0.36% and the soft-start margin as 75.6 to 79.6 deg.
      - minor
      - Every result in the tables above comes from the CI run that the README names, or names its own run.

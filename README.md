@@ -15,7 +15,7 @@ The datasheet, doc/datasheet.md, has the block diagram, the pins, the conditions
 | touna_comp | Rz (rppd, 200 kOhm) in series with Cc (cap_cmim, 150 pF) from EAO to VIN |
 | touna_buffer | PMOS source follower from EAO to PG, 20 uA; EAO and PG held at VIN and the drain open while RAMP_EN is low |
 | touna_pass | pass PMOS (3.2 mm), rppd divider of 2 x 15 kOhm, Cff of 60 pF |
-| touna_softstart_body | VREF plus a PTAT offset held across 670 kOhm of rppd, one strongly inverted copy of that current from VIN into C_ss (34 pF), a comparator that stops it between 8.2 mV below and 0.2 mV above VREF, a 260 kOhm switch that closes the rest; HANDOVER switch |
+| touna_softstart_body | VREF plus a PTAT offset held across 670 kOhm of rppd, one strongly inverted copy of that current from VIN into C_ss (34 pF), a comparator that stops it between 6.6 mV below and 0.4 mV above VREF, a 260 kOhm switch that closes the rest; HANDOVER switch |
 | touna_softstart | joins the body's resistor node to its amplifier input, which the soft-start loop bench opens |
 | touna_levelshift | DVDD to VIN shifter: a latch whose lines are driven by inverters on VIN, no static current, off when DVDD is absent |
 | touna_inbuf | two-inverter input stage on DVDD |

@@ -26,7 +26,7 @@ TOUNA is a linear regulator hard macro on IHP SG13G2 for the analog and clock ra
                                  └── BIAS_OK <── constant-gm bias ─> OTA, buffer and soft-start currents
 ```
 
-The sequencer holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, and runs the soft-start for 150 cycles: a 0.2 uA copy, drawn from VIN, of a current set by VREF across rppd charges C_ss from 0 V; a comparator stops it between 8.2 mV below and 0.2 mV above VREF (30 mismatch samples at -40 C and 125 C at every corner, CI run; two of the 30 at slow, -40 C stop above VREF), a switch through 260 kOhm closes the rest, and the amplifier makes VOUT follow 2 SS. HANDOVER then ties the amplifier's input to VREF, and READY rises 100 cycles later. If BIAS_OK falls, the sequencer returns to waiting for the bias with the soft-start discharged.
+The sequencer holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, and runs the soft-start for 150 cycles: a 0.2 uA copy, drawn from VIN, of a current set by VREF across rppd charges C_ss from 0 V; a comparator stops it between 6.6 mV below and 0.4 mV above VREF (30 mismatch samples at -40 C and 125 C at every corner, `signoff sim signoff/touna.toml softstart --corner tt,slow,fast`, schematic with the extracted amplifier as load; four of the 30 at slow, -40 C stop above VREF), a switch through 260 kOhm closes the rest, and the amplifier makes VOUT follow 2 SS. HANDOVER then ties the amplifier's input to VREF, and READY rises 100 cycles later. If BIAS_OK falls, the sequencer returns to waiting for the bias with the soft-start discharged.
 
 ## Pins
 

@@ -292,10 +292,16 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - The pull-downs stay at 4u x 4. At 2u x 2, `signoff sim signoff/touna.toml softstart_loop --corner tt,slow,fast --at temp=-40,125` found no operating point at slow -40 C, slow 125 C and fast -40 C, and the model bench's bias deck none at slow: in source stepping, with DVDD scaled down, the pull-down no longer flips the latch, and gmin stepping failed as well. A latch PMOS of l = 4u with 2u x 2 failed at tt and slow -40 C. With 4u x 4 all six soft-start loop points and the model bench at slow solved, with the margins of before (57.5 deg to 70.3 deg). The long drivers failed because a conducting channel of 2u adds half its gate capacitance to the drain.
 - The soft-start bench then lost one run of 180 (tt -40 C sample 9, with pull-downs of 2u x 2) on a failed transient operating point; 36 of its 186 runs had fallen back to the transient. With gmin stepping given 400 iterations a step and steps of 3, as in the regulator benches, and no fallback, 12 of 186 runs found no operating point; with the fallback kept, the kept shifter lost slow -40 C sample 23, with 11 runs in the fallback.
 - Grounding the soft-start's idle amplifier and comparator tails, and the nodes between their series switches, while RAMP_ENB is high (four NMOS) let those 11 solve by gmin stepping, run by hand, but the next full run, its draws moved, again put 11 in the fallback and lost tt -40 C sample 8, and in CI the four devices made the soft-start loop bench's operating point fail at slow -40 C and 125 C. They were taken out.
-- Kept: the soft-start bench powers its supplies and VREF up from 0 V over 1 us under uic and solves no operating point; the ramp still starts at 5 us. Hand-run, every lost and fallback deck ran, and the nominal ramps moved by 5 ns at most. In the CI run on commit b9689b8 the 186 runs of the soft-start bench all ran and every row was met: ramp 105.4 us to 106.5 us at tt, 127.5 us to 128.6 us at slow and 85.8 us to 86.9 us at fast; SS stops 8.2 mV below to 0.2 mV above VREF and is at most 0.46 mV above it before HANDOVER; the lowest enable line is -9.3 mV (fast -40 C) and the lowest gate -6.5 mV (fast 125 C).
+- Kept: the soft-start bench powers its supplies and VREF up from 0 V over 1 us under uic and solves no operating point; the ramp still starts at 5 us. Hand-run, every lost and fallback deck ran, and the nominal ramps moved by 5 ns at most. In the CI run on commit b9689b8 the 186 runs of the soft-start bench all ran and every row was met: ramp 105.4 us to 106.5 us at tt, 127.5 us to 128.6 us at slow and 85.8 us to 86.9 us at fast; SS is at most 0.46 mV above VREF before HANDOVER; the lowest enable line is -9.3 mV (fast -40 C) and the lowest gate -6.5 mV (fast 125 C).
 
 ## HANDOVER's faster edge lifts SS
 - Seen: in both CI runs with the driven shifters, with and without the idle-tail grounds, the input current at fast, 10 mA, 2.7 V peaked at 29.3 mA 0.15 us after HANDOVER, against 24.4 mA before. A hand-run copy of that wake deck showed VREF and SS rising 3.5 mV at HANDOVER and decaying over about 1 us, EAO falling 0.25 V and VOUT rising 2.5 mV. The soft-start bench at fast 125 C shows SS 3.35 mV above VREF after HANDOVER, where the earlier shifter gave none.
 - Cause, as far as the variants below show: HANDOVER now rises within about a nanosecond from LB's fall, while HANDOVERB falls only after LT has risen through the weak latch PMOS, so XMH closes well before its dummy XMHD opens, and the dummy's charge no longer cancels XMH's.
 - Tried, in the soft-start bench at fast 125 C: HANDOVERB driven from HANDOVER, +1.8 mV; HANDOVER driven from HANDOVERB, so that the dummy opens first, +1.4 mV, and with HANDOVER's pull-up at 0.3u/1u, none, but a line held that weakly is what the drivers were added to end. With HANDOVER driven from HANDOVERB, the soft-start loop bench's operating point failed at tt and slow -40 C, and gminfactor 10 solved tt only.
 - Left: the kept cell, with the inrush row met (29.3 mA at fast in the CI run, against 30 mA). The wake bench's VOUT step at HANDOVER, read after the edge has settled, does not show the 2.5 mV excursion; no row reads it.
+
+## Soft-start bench read its thresholds at 0 V after the power-up change
+- Seen: reading the change again, the bench still took RAMP_EN's and DONEB's thresholds from the first sample of DVDD and VIN, which the power-up from 0 V had made 0 V. In the CI run on commit b9689b8 RAMP_EN was timed at 5.000 us instead of 5.0015 us, and the stop point was read where DONEB first rose above 0 V, which put SS's stop 8.2 mV below to 0.2 mV above VREF.
+- Cause: `v(dvdd)[0]` and `v(vin)[0]` were the supplies' values while they were constant.
+- Fix: both thresholds take the supply's last sample. `signoff sim signoff/touna.toml softstart --corner tt,slow,fast -j 8`: every row met with the figures of the CI run to 0.1 us and 0.01 mV (ramp 105.4 us to 106.5 us at tt, 127.5 us to 128.6 us at slow, 85.8 us to 86.9 us at fast; SS at most 0.46 mV above VREF before HANDOVER), and the stop point 6.6 mV below to 0.4 mV above VREF, four of the 30 samples at slow, -40 C above it.
+
