@@ -29,7 +29,7 @@ XSS vin 0 vref ss rampen rampenb hand handb touna_softstart
 * load: the amplifier's INN with its bias and lead network, on a supply of their own
 VL vinl 0 pwl(0 0 1u {vdd})
 XSHIFTBIAS dvdd vinl 0 dvdd biasen biasenb touna_levelshift
-XBIAS vinl 0 dvdd biasen biasenb pbias nbias biasok touna_bias
+XBIAS vinl 0 dvdd vref biasen biasenb pbias nbias biasok touna_bias
 * the regulator's loop holds INP at SS and supplies INP's charge, so SS does not
 EINP inp 0 ss 0 1
 XOTA vinl 0 inp ss eao pbias nbias touna_ota

@@ -5,6 +5,8 @@ startup
 .option method=gear reltol=1e-4
 VIN vin 0 {vdd}
 VDD dvdd 0 {dvdd}
+VREFSRC vrefsrc 0 0.6
+RREF vrefsrc vref 10k
 * bias cell supply, through an ammeter
 VMB vin vinb 0
 * BIAS_EN from a DVDD-level pin: on at 2 us, off at 32 us
@@ -12,7 +14,7 @@ VEN enpin 0 pulse(0 {dvdd} 2u 3n 3n 30u 100u)
 REN enpin enpad 10k
 XBUF dvdd 0 enpad enbuf touna_inbuf
 XLS dvdd vin 0 enbuf en enb touna_levelshift
-XBIAS vinb 0 dvdd en enb pbias nbias biasok touna_bias
+XBIAS vinb 0 dvdd vref en enb pbias nbias biasok touna_bias
 * wire
 CWP pbias vin 50f
 CWN nbias 0 50f
@@ -29,10 +31,10 @@ XLN1 dnm nbias 0 0 sg13_hv_nmos w=1u l=2u ng=1
 XOK dvdd 0 biasok okbuf touna_inbuf
 .control
 set num_threads=1
-save v(enpin) v(biasok) v(dvdd) v(vin) i(VMB) i(VMP) i(VMN) i(VDD) @n.xbias.xmp1.nsg13_hv_pmos[ids] @n.xbias.xmsr.nsg13_hv_pmos[ids]
+save v(enpin) v(biasok) v(dvdd) v(vin) i(VMB) i(VMP) i(VMN) i(VDD) @n.xbias.xmp1.nsg13_hv_pmos[ids] @n.xbias.xmsr.nsg13_hv_pmos[ids] @n.xbias.xmrp.nsg13_hv_pmos[ids]
 tran 2n 40u
-* reference leg: cell VIN current less the mirror leg and the start-up pull-up
-let ibias = i(VMB) - @n.xbias.xmp1.nsg13_hv_pmos[ids] - @n.xbias.xmsr.nsg13_hv_pmos[ids]
+* reference leg: cell VIN current less the mirror leg, the start-up pull-up and the reference check
+let ibias = i(VMB) - @n.xbias.xmp1.nsg13_hv_pmos[ids] - @n.xbias.xmsr.nsg13_hv_pmos[ids] - @n.xbias.xmrp.nsg13_hv_pmos[ids]
 let iunitp = -i(VMP)
 let iunitn = i(VMN)
 let icell = i(VMB)

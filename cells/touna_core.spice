@@ -7,7 +7,7 @@ XSHIFTRAMP DVDD VIN GND RAMP_EN RAMP_EN_H RAMP_EN_HB touna_levelshift
 XSHIFTHAND DVDD VIN GND HANDOVER HANDOVER_H HANDOVER_HB touna_levelshift
 
 * bias and reference path
-XBIAS VIN GND DVDD BIAS_EN_H BIAS_EN_HB PBIAS NBIAS BIAS_OK touna_bias
+XBIAS VIN GND DVDD VREF BIAS_EN_H BIAS_EN_HB PBIAS NBIAS BIAS_OK touna_bias
 XSOFT VIN GND VREF SS RAMP_EN_H RAMP_EN_HB HANDOVER_H HANDOVER_HB touna_softstart
 
 * error amplifier and compensation

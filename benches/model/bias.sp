@@ -10,13 +10,15 @@ TOUNA model parameters: bias start-up and the input level at which BIAS_OK rises
 * VIN rises over 40 us with the enable high, so BIAS_OK marks the input level where the bias runs
 VIN vin 0 pwl(0 0 40u {vdd})
 VDD dvdd 0 {dvdd}
+VREFSRC vrefsrc 0 0.6
+RREF vrefsrc vref 10k
 
 * BIAS_EN from a DVDD-level pin: off at 60 us, on again at 80 us
 VEN enpin 0 pwl(0 {dvdd} 60u {dvdd} 60.003u 0 80u 0 80.003u {dvdd})
 REN enpin enpad 10k
 XBUF dvdd 0 enpad enbuf touna_inbuf
 XLS dvdd vin 0 enbuf en enb touna_levelshift
-XBIAS vin 0 dvdd en enb pbias nbias biasok touna_bias
+XBIAS vin 0 dvdd vref en enb pbias nbias biasok touna_bias
 
 * wire, as in touna_core, and the bias loads: 22 PMOS units (amplifier 14, buffer 8) and the amplifier's NMOS unit
 CWP pbias vin 60f
