@@ -1,17 +1,20 @@
 // Single-vector wrapper of the sequencer for ngspice d_cosim, whose generator reorders scalar ports.
 module touna_seq_cosim (
-  input  logic [2:0] din,
-  output logic [3:0] dout
+  input  logic [4:0] din,
+  output logic [4:0] dout
 );
 
   touna_seq sequencer (
-    .clk      (din[2]),
-    .pd       (din[1]),
-    .bias_ok  (din[0]),
-    .bias_en  (dout[3]),
-    .ramp_en  (dout[2]),
-    .handover (dout[1]),
-    .ready    (dout[0])
+    .clk      (din[4]),
+    .pd       (din[3]),
+    .bias_ok  (din[2]),
+    .uv_ok    (din[1]),
+    .out_ok   (din[0]),
+    .bias_en  (dout[4]),
+    .ramp_en  (dout[3]),
+    .handover (dout[2]),
+    .ready    (dout[1]),
+    .pgood    (dout[0])
   );
 
 endmodule
