@@ -1,10 +1,15 @@
-// Real-number model of the regulator's analog part: bias, soft-start, loop, pass device and supply currents.
+// Real-number model of the regulator's analog part: bias, checks, soft-start, loop, pass device and supply currents.
 `timescale 1ns / 1ps
 
 module touna_analog #(
   parameter real VIN_BIAS_OK_V,   // V, input level above which the bias runs
   parameter real T_BIAS_US,       // us, BIAS_EN to BIAS_OK
   parameter bit  BIAS_OK_RISES,   // 0 for a bias whose BIAS_OK never rises
+  parameter real VREF_OK_V,       // V, reference level from which BIAS_OK may rise
+  parameter real VIN_UV_RISE_V,   // V, input level from which UV_OK rises
+  parameter real VIN_UV_FALL_V,   // V, input level below which UV_OK falls
+  parameter real VOUT_PG_FALL_V,  // V, output level below which OUT_OK falls
+  parameter real VOUT_PG_RISE_V,  // V, output level from which OUT_OK rises
   parameter real T_SS_START_US,   // us, RAMP_EN to the ramp current
   parameter real I_RAMP_UA,       // uA, ramp current into C_ss
   parameter real C_SS_PF,         // pF, soft-start capacitance with its load
@@ -30,6 +35,8 @@ module touna_analog #(
   input  logic RAMP_EN,
   input  logic HANDOVER,
   output logic BIAS_OK,
+  output logic UV_OK,
+  output logic OUT_OK,
   output real  VOUT,
   output real  IVIN,        // A, input current
   output real  SS
@@ -68,6 +75,8 @@ module touna_analog #(
 
   initial begin
     BIAS_OK = 1'b0;
+    UV_OK = 1'b0;
+    OUT_OK = 1'b0;
     VOUT = 0.0;
     IVIN = 0.0;
     SS = 0.0;
@@ -82,11 +91,17 @@ module touna_analog #(
     now = $realtime * 1e-9;
     vref_held = (VREF > 0.0) ? VREF : 0.0;
 
-    // bias start-up and BIAS_OK
+    // bias start-up, and BIAS_OK with the reference check
     bias_running = BIAS_EN && (VIN >= VIN_BIAS_OK_V);
     if (!bias_running) bias_on_time = -1.0;
     else if (bias_on_time < 0.0) bias_on_time = now;
-    BIAS_OK = BIAS_OK_RISES && bias_running && (DVDD > 0.5) && (now - bias_on_time >= T_BIAS_US * 1e-6);
+    BIAS_OK = BIAS_OK_RISES && bias_running && (DVDD > 0.5) && (now - bias_on_time >= T_BIAS_US * 1e-6)
+              && (VREF >= VREF_OK_V);
+
+    // lockout, hysteretic on VIN; a comparator starved of the bias or of DVDD reads as lockout
+    if (!bias_running || !(DVDD > 0.5)) UV_OK = 1'b0;
+    else if (VIN >= VIN_UV_RISE_V)     UV_OK = 1'b1;
+    else if (VIN < VIN_UV_FALL_V)      UV_OK = 1'b0;
 
     // soft-start: C_ss charged by I_ramp up to the comparator's stop, then closed on VREF by the finishing switch
     // only RAMP_EN discharges C_ss; without the bias the ramp current stops and SS holds
@@ -145,6 +160,11 @@ module touna_analog #(
     end
     VOUT = VOUT + (ipass - IOUT) * DT / C_OUT;
     if (VOUT < 0.0) VOUT = 0.0;
+
+    // power-good, hysteretic on the new VOUT, low without the bias
+    if (!bias_running)                OUT_OK = 1'b0;
+    else if (VOUT >= VOUT_PG_RISE_V)  OUT_OK = 1'b1;
+    else if (VOUT < VOUT_PG_FALL_V)   OUT_OK = 1'b0;
 
     // input current: pass device, then quiescent or power-down
     IVIN = ipass + (BIAS_EN ? IQ_UA * 1e-6 : IPD_UA * 1e-6);
