@@ -1,16 +1,18 @@
+import io
 import re
 import subprocess
 import sys
 import tempfile
 import unittest
+from contextlib import redirect_stdout
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 from model_bench import (BenchError, agreement_pct, check_log, final_level, header_with, model_parameters,
-                         output_error_pct, prepare_deck, ramp_current_ua, ramp_time_us, read_figures, read_samples,
-                         wake_time_us)
+                         output_error_pct, prepare_deck, print_thresholds, ramp_current_ua, ramp_time_us,
+                         read_figures, read_model_thresholds, read_samples, wake_time_us, write_deck)
 
 
 def ramp_samples(t_start, t_end, level, t_stop=300.0, step=0.5):
@@ -39,6 +41,9 @@ def block_figures():
         "loop_light": {"fc_khz": 21.0, "pm_deg": 83.0, "vout_op_v": 1.199},
         "level": {"iq_ua": 123.0, "vout_v": 1.206, "vref_v": 0.6},
         "powerdown": {"ipd_ua": 0.042},
+        "refcheck": {"vref_ok_v": 0.41},
+        "uvlo": {"vin_rise_v": 2.57, "vin_fall_v": 2.43},
+        "pgood": {"vout_fall_v": 1.117, "vout_rise_v": 1.138},
     }
 
 
@@ -120,6 +125,11 @@ class Parameters(unittest.TestCase):
             "VIN_BIAS_OK_V": 0.91,
             "T_BIAS_US": 0.12,
             "BIAS_OK_RISES": 1,
+            "VREF_OK_V": 0.41,
+            "VIN_UV_RISE_V": 2.57,
+            "VIN_UV_FALL_V": 2.43,
+            "VOUT_PG_FALL_V": 1.117,
+            "VOUT_PG_RISE_V": 1.138,
             "T_SS_START_US": 2.3,
             "I_RAMP_UA": 0.18,
             "C_SS_PF": 36.0,
@@ -172,6 +182,19 @@ class Parameters(unittest.TestCase):
                 with self.assertRaises(BenchError, msg=name):
                     model_parameters(figures)
 
+    def test_hysteresis_inverted(self):
+        for deck, rising, falling in (("uvlo", "vin_rise_v", "vin_fall_v"), ("pgood", "vout_rise_v", "vout_fall_v")):
+            figures = block_figures()
+            figures[deck][rising], figures[deck][falling] = figures[deck][falling], figures[deck][rising]
+            with self.assertRaisesRegex(BenchError, f"the {deck} deck's falling threshold"):
+                model_parameters(figures)
+
+    def test_no_hysteresis(self):
+        figures = block_figures()
+        figures["uvlo"]["vin_fall_v"] = figures["uvlo"]["vin_rise_v"]
+        parameters = model_parameters(figures)
+        self.assertEqual(parameters["VIN_UV_FALL_V"], parameters["VIN_UV_RISE_V"])
+
     def test_missing_figure(self):
         for deck in block_figures():
             figures = block_figures()
@@ -189,6 +212,7 @@ class Parameters(unittest.TestCase):
         self.assertEqual(parameter_names("model/touna_analog.sv"), order)
         self.assertEqual(parameter_names("benches/logic/sequencer_bench.sv"), order)
         self.assertEqual(parameter_names("benches/model/wake_bench.sv")[-len(order):], order)
+        self.assertEqual(parameter_names("benches/model/threshold_bench.sv")[-len(order):], order)
 
 
 class WakeTime(unittest.TestCase):
@@ -330,7 +354,52 @@ class BiasDeck(unittest.TestCase):
             read_figures(log, ["bias_ok_rose", "vin_bias_ok_v", "t_bias_us"])
 
 
+class ModelThresholds(unittest.TestCase):
+    LINES = ["model_vin_rise_v = 2.57001", "model_vin_fall_v = 2.43", "model_vref_ok_v = 0.410005",
+             "model_vout_rise_v = 1.138", "model_vout_fall_v = 1.11698"]
+
+    def test_known_answer(self):
+        found, unseen = read_model_thresholds("\n".join(self.LINES + ["threshold_bench.sv:284: $finish called"]))
+        self.assertEqual(found, {"model_vin_rise_v": 2.57001, "model_vin_fall_v": 2.43, "model_vref_ok_v": 0.410005,
+                                 "model_vout_rise_v": 1.138, "model_vout_fall_v": 1.11698})
+        self.assertEqual(unseen, [])
+
+    def test_never_seen(self):
+        line = "threshold bench: model_vin_rise_v: UV_OK never rose on the slow VIN ramp"
+        found, unseen = read_model_thresholds("\n".join(self.LINES[1:] + [line]))
+        self.assertNotIn("model_vin_rise_v", found)
+        self.assertEqual(unseen, [line])
+
+    def test_not_printed(self):
+        with self.assertRaisesRegex(BenchError, "model_vout_fall_v"):
+            read_model_thresholds("\n".join(self.LINES[:-1]))
+
+    def test_garbled(self):
+        with self.assertRaises(BenchError):
+            read_model_thresholds("\n".join(self.LINES[1:] + ["model_vin_rise_v = nan"]))
+
+    def test_printed_beside_the_blocks(self):
+        line = "threshold bench: model_vin_rise_v: UV_OK never rose on the slow VIN ramp"
+        found, _ = read_model_thresholds("\n".join(self.LINES[1:] + [line]))
+        figures = block_figures()
+        with redirect_stdout(io.StringIO()) as out:
+            print_thresholds(figures, found, model_parameters(figures))
+        lines = out.getvalue().splitlines()
+        # the parameter VREF_OK_V already prints vref_ok_v; the model's rising input threshold was never seen
+        self.assertEqual(lines, ["model_vref_ok_v = 0.410005", "vin_rise_v = 2.57", "vin_fall_v = 2.43",
+                                 "model_vin_fall_v = 2.43", "vout_fall_v = 1.117", "model_vout_fall_v = 1.11698",
+                                 "vout_rise_v = 1.138", "model_vout_rise_v = 1.138"])
+
+
 class PrepareDeck(unittest.TestCase):
+    def test_missing_deck(self):
+        with tempfile.TemporaryDirectory() as root, tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text("* tt\n")
+            with self.assertRaisesRegex(BenchError, "uvlo: no deck benches/uvlo.sp"):
+                write_deck("uvlo", "benches/uvlo.sp", None, "", header, Path(folder) / "n.spice", Path(folder),
+                           root=root)
+
     def test_header_value(self):
         header = "* tt\n.temp 27\n.param vdd=2.7\n.param iload=0.01\n"
         self.assertIn(".param iload=0.0001\n", header_with(header, "iload", 1e-4))

@@ -18,13 +18,19 @@ BLOCK_DECKS = [
     ("loop_light", "benches/loop.sp", ["fc_khz", "pm_deg", "vout_op_v"], 100e-6),
     ("level", "benches/model/level.sp", ["iq_ua", "vout_v", "vref_v"], None),
     ("powerdown", "benches/pd.sp", ["ipd_ua"], None),
+    ("refcheck", "benches/refcheck.sp", ["vref_ok_v"], None),
+    ("uvlo", "benches/uvlo.sp", ["vin_rise_v", "vin_fall_v"], None),
+    ("pgood", "benches/pgood.sp", ["vout_fall_v", "vout_rise_v"], None),
 ]
 WAKE_DECK = ("wake", "benches/wake.sp", ["t_wake_us", "vout_v"], None)
 # The sequencer's steps, and what the wake deck derives from them, never come in a wake-up that stalls.
 WAKE_MAY_FAIL = ["t_ramp", "t_handover", "t_ready", "t_ss98", "t_after", "t_ramp_us", "ready_margin_us",
                  "vout_before_ramp", "vout_before_handover", "vout_after_handover", "vout_step_handover_mv",
                  "vout_before_ramp_mv"]
-MODEL_SOURCES = ["rtl/touna_seq.sv", "model/touna_analog.sv", "model/touna.sv", "benches/model/wake_bench.sv"]
+MODEL_SOURCES = ["rtl/touna_seq.sv", "model/touna_analog.sv", "model/touna.sv"]
+# the blocks' thresholds, each beside the model's own, which the threshold bench prints as model_ and the name
+THRESHOLDS = [("refcheck", "vref_ok_v"), ("uvlo", "vin_rise_v"), ("uvlo", "vin_fall_v"), ("pgood", "vout_fall_v"),
+              ("pgood", "vout_rise_v")]
 
 # The model bench's point, at which the sequencer's bench takes its parameters too.
 MODEL_VDD_V = 2.7
@@ -206,6 +212,12 @@ def ramp_start_us(figure):
     return figure
 
 
+def hysteresis(deck, rising, falling):
+    if falling > rising:
+        raise BenchError(f"the {deck} deck's falling threshold {falling:g} V is above its rising threshold {rising:g} V")
+    return rising, falling
+
+
 def model_parameters(figures):
     """The model's parameters, in the order of its parameter list, from the block decks' figures."""
     def figure(deck, name):
@@ -220,10 +232,17 @@ def model_parameters(figures):
             raise BenchError(f"{name} from the {deck} deck is {value:g}, not above zero")
         return value
 
+    vin_rise, vin_fall = hysteresis("uvlo", figure("uvlo", "vin_rise_v"), figure("uvlo", "vin_fall_v"))
+    vout_rise, vout_fall = hysteresis("pgood", figure("pgood", "vout_rise_v"), figure("pgood", "vout_fall_v"))
     return {
         "VIN_BIAS_OK_V": figure("bias", "vin_bias_ok_v"),
         "T_BIAS_US": figure("bias", "t_bias_us"),
         "BIAS_OK_RISES": bias_ok_rises(figure("bias", "bias_ok_rose")),
+        "VREF_OK_V": figure("refcheck", "vref_ok_v"),
+        "VIN_UV_RISE_V": vin_rise,
+        "VIN_UV_FALL_V": vin_fall,
+        "VOUT_PG_FALL_V": vout_fall,
+        "VOUT_PG_RISE_V": vout_rise,
         "T_SS_START_US": ramp_start_us(figure("ramp", "t_start_us")),
         "I_RAMP_UA": ramp_current_ua(figure("ramp", "slope_v_per_us"), figure("ramp", "c_ss_pf")),
         "C_SS_PF": figure("ramp", "c_ss_pf"),
@@ -257,14 +276,17 @@ def header_with(header, name, value):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(name, deck_path, load, netlist, header, netlist_path, folder):
+def write_deck(name, deck_path, load, netlist, header, netlist_path, folder, root=ROOT):
     """The deck as run, in the run's folder, with its included files copied beside it."""
+    source = Path(root) / deck_path
+    if not source.is_file():
+        raise BenchError(f"{name}: no deck {deck_path}")
     if load is not None:
         loaded = folder / f"{name}.header.spice"
         loaded.write_text(header_with(header.read_text(), "iload", load))
         header = loaded
     # ngspice finds no file behind a path with a double slash
-    deck = prepare_deck((ROOT / deck_path).read_text(), netlist, header, netlist_path, folder)
+    deck = prepare_deck(source.read_text(), netlist, header, netlist_path, folder, root)
     # the loop bench's ESR
     deck = deck.replace("\n", f"\n.param esr={ESR_OHM}\n", 1)
     run = folder / f"{name}.sp"
@@ -318,9 +340,26 @@ def print_parameters(parameters):
         print(f"{key.lower()} = {value:.6g}")
 
 
+def run_bench(top, bench, parameters, folder):
+    """One of the model's benches compiled with its parameters and run in the run's folder; its output."""
+    build = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(build)]
+    for key, value in {**bench, **parameters}.items():
+        command += ["-P", f"{top}.{key}={value:.6g}"]
+    command += [str(ROOT / source) for source in MODEL_SOURCES + [f"benches/model/{top}.sv"]]
+    output = ""
+    for step in (command, ["vvp", "-n", build.name]):
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        with open(folder / "model.log", "a") as log:
+            log.write(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"model: {step[0]} exited with {result.returncode} on {top}")
+        output = result.stdout
+    return output
+
+
 def run_model(parameters, env, folder):
     """The model's wake-up, its final output and its lone ramp."""
-    build = folder / "wake_model.vvp"
     bench = {
         "VIN_V": float(env["SIGNOFF_VDD"]),
         "DVDD_V": float(env["SIGNOFF_DVDD"]),
@@ -328,20 +367,43 @@ def run_model(parameters, env, folder):
         "T_ENABLE_US": T_ENABLE_US,
         "T_STOP_US": T_STOP_US,
     }
-    command = ["iverilog", "-g2012", "-s", "wake_bench", "-o", str(build)]
-    for key, value in {**bench, **parameters}.items():
-        command += ["-P", f"wake_bench.{key}={value:.6g}"]
-    command += [str(ROOT / source) for source in MODEL_SOURCES]
-    for step in (command, ["vvp", "-n", build.name]):
-        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
-        with open(folder / "model.log", "a") as log:
-            log.write(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"model: {step[0]} exited with {result.returncode}")
+    run_bench("wake_bench", bench, parameters, folder)
     vout, ramp = read_samples((folder / "wake_model.txt").read_text())
     if not vout or vout[-1][0] < T_STOP_US:
         raise BenchError("model samples end before the run's end")
     return wake_time_us(vout), final_level(vout), ramp_time_us(ramp)
+
+
+def read_model_thresholds(text):
+    """The model's thresholds that the threshold bench saw, and its lines for those it never saw."""
+    names = ["model_" + name for _, name in THRESHOLDS]
+    found = {}
+    unseen = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            found.update(read_figures(line, [match.group(1)]))
+        elif line.startswith("threshold bench: ") and line.split()[2].rstrip(":") in names:
+            unseen[line.split()[2].rstrip(":")] = line
+    unaccounted = [name for name in names if name not in found and name not in unseen]
+    if unaccounted:
+        raise BenchError("threshold bench: not printed: " + ", ".join(unaccounted))
+    return found, list(unseen.values())
+
+
+def run_thresholds(parameters, env, folder):
+    bench = {"VIN_V": float(env["SIGNOFF_VDD"]), "DVDD_V": float(env["SIGNOFF_DVDD"])}
+    return read_model_thresholds(run_bench("threshold_bench", bench, parameters, folder))
+
+
+def print_thresholds(figures, model, parameters):
+    """Each block's threshold, unless a parameter of that name printed it, and the model's beside it."""
+    printed = {key.lower() for key in parameters}
+    for deck, name in THRESHOLDS:
+        if name not in printed:
+            print(f"{name} = {figures[deck][name]:.6g}")
+        if "model_" + name in model:
+            print(f"model_{name} = {model['model_' + name]:.6g}")
 
 
 def environment(names):
@@ -361,15 +423,19 @@ def model_bench():
 
     # model and transistors at the same point
     model_us, model_vout_v, model_ramp_us = run_model(parameters, env, folder)
+    model_thresholds, unseen = run_thresholds(parameters, env, folder)
     transistors = figures[WAKE_DECK[0]]
 
     print_parameters(parameters)
+    print_thresholds(figures, model_thresholds, parameters)
     print(f"transistor_wake_us = {transistors['t_wake_us']:.6g}")
     print(f"transistor_vout_v = {transistors['vout_v']:.6g}")
     print(f"wake_us = {model_us:.6g}")
     print(f"vout_v = {model_vout_v:.6g}")
     print(f"ramp_time_us = {model_ramp_us:.6g}")
     print(f"wake_err_pct = {agreement_pct(model_us, transistors['t_wake_us']):.6g}")
+    for line in unseen:
+        print(f"model bench: {line}", file=sys.stderr)
 
 
 def parameters_at_model_point(path):

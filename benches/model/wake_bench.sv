@@ -10,6 +10,11 @@ module wake_bench #(
   parameter real VIN_BIAS_OK_V,
   parameter real T_BIAS_US,
   parameter bit  BIAS_OK_RISES,
+  parameter real VREF_OK_V,
+  parameter real VIN_UV_RISE_V,
+  parameter real VIN_UV_FALL_V,
+  parameter real VOUT_PG_FALL_V,
+  parameter real VOUT_PG_RISE_V,
   parameter real T_SS_START_US,
   parameter real I_RAMP_UA,
   parameter real C_SS_PF,
@@ -37,35 +42,43 @@ module wake_bench #(
   logic clk;
   logic pd;
   logic ready;
+  logic pgood;
   integer samples;
 
   // the lone ramp: RAMP_EN high and HANDOVER low, as the transistor ramp deck runs the soft-start
   logic ramp_en;
   logic ramp_bias_ok;
+  logic ramp_uv_ok;
+  logic ramp_out_ok;
   real ramp_vout;
   real ramp_ivin;
   real ramp_ss;
 
   touna #(
-    .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
-    .T_BIAS_US     (T_BIAS_US),
-    .BIAS_OK_RISES (BIAS_OK_RISES),
-    .T_SS_START_US (T_SS_START_US),
-    .I_RAMP_UA     (I_RAMP_UA),
-    .C_SS_PF       (C_SS_PF),
-    .V_STOP_MV     (V_STOP_MV),
-    .TAU_FINISH_US (TAU_FINISH_US),
-    .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
-    .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
-    .PM_LIGHT_DEG  (PM_LIGHT_DEG),
-    .PM_HEAVY_DEG  (PM_HEAVY_DEG),
-    .ERR_PCT       (ERR_PCT),
-    .IQ_UA         (IQ_UA),
-    .IPD_UA        (IPD_UA),
-    .I_PASS_MAX_MA (I_PASS_MAX_MA),
-    .R_PASS_OHM    (R_PASS_OHM),
-    .C_OUT_UF      (C_OUT_UF),
-    .STEP_NS       (STEP_NS)
+    .VIN_BIAS_OK_V  (VIN_BIAS_OK_V),
+    .T_BIAS_US      (T_BIAS_US),
+    .BIAS_OK_RISES  (BIAS_OK_RISES),
+    .VREF_OK_V      (VREF_OK_V),
+    .VIN_UV_RISE_V  (VIN_UV_RISE_V),
+    .VIN_UV_FALL_V  (VIN_UV_FALL_V),
+    .VOUT_PG_FALL_V (VOUT_PG_FALL_V),
+    .VOUT_PG_RISE_V (VOUT_PG_RISE_V),
+    .T_SS_START_US  (T_SS_START_US),
+    .I_RAMP_UA      (I_RAMP_UA),
+    .C_SS_PF        (C_SS_PF),
+    .V_STOP_MV      (V_STOP_MV),
+    .TAU_FINISH_US  (TAU_FINISH_US),
+    .F_C_LIGHT_KHZ  (F_C_LIGHT_KHZ),
+    .F_C_HEAVY_KHZ  (F_C_HEAVY_KHZ),
+    .PM_LIGHT_DEG   (PM_LIGHT_DEG),
+    .PM_HEAVY_DEG   (PM_HEAVY_DEG),
+    .ERR_PCT        (ERR_PCT),
+    .IQ_UA          (IQ_UA),
+    .IPD_UA         (IPD_UA),
+    .I_PASS_MAX_MA  (I_PASS_MAX_MA),
+    .R_PASS_OHM     (R_PASS_OHM),
+    .C_OUT_UF       (C_OUT_UF),
+    .STEP_NS        (STEP_NS)
   ) regulator (
     .VIN   (vin),
     .DVDD  (dvdd),
@@ -74,30 +87,36 @@ module wake_bench #(
     .PD    (pd),
     .VOUT  (vout),
     .READY (ready),
+    .PGOOD (pgood),
     .IOUT  (iout),
     .IVIN  (ivin)
   );
 
   touna_analog #(
-    .VIN_BIAS_OK_V (VIN_BIAS_OK_V),
-    .T_BIAS_US     (T_BIAS_US),
-    .BIAS_OK_RISES (BIAS_OK_RISES),
-    .T_SS_START_US (T_SS_START_US),
-    .I_RAMP_UA     (I_RAMP_UA),
-    .C_SS_PF       (C_SS_PF),
-    .V_STOP_MV     (V_STOP_MV),
-    .TAU_FINISH_US (TAU_FINISH_US),
-    .F_C_LIGHT_KHZ (F_C_LIGHT_KHZ),
-    .F_C_HEAVY_KHZ (F_C_HEAVY_KHZ),
-    .PM_LIGHT_DEG  (PM_LIGHT_DEG),
-    .PM_HEAVY_DEG  (PM_HEAVY_DEG),
-    .ERR_PCT       (ERR_PCT),
-    .IQ_UA         (IQ_UA),
-    .IPD_UA        (IPD_UA),
-    .I_PASS_MAX_MA (I_PASS_MAX_MA),
-    .R_PASS_OHM    (R_PASS_OHM),
-    .C_OUT_UF      (C_OUT_UF),
-    .STEP_NS       (STEP_NS)
+    .VIN_BIAS_OK_V  (VIN_BIAS_OK_V),
+    .T_BIAS_US      (T_BIAS_US),
+    .BIAS_OK_RISES  (BIAS_OK_RISES),
+    .VREF_OK_V      (VREF_OK_V),
+    .VIN_UV_RISE_V  (VIN_UV_RISE_V),
+    .VIN_UV_FALL_V  (VIN_UV_FALL_V),
+    .VOUT_PG_FALL_V (VOUT_PG_FALL_V),
+    .VOUT_PG_RISE_V (VOUT_PG_RISE_V),
+    .T_SS_START_US  (T_SS_START_US),
+    .I_RAMP_UA      (I_RAMP_UA),
+    .C_SS_PF        (C_SS_PF),
+    .V_STOP_MV      (V_STOP_MV),
+    .TAU_FINISH_US  (TAU_FINISH_US),
+    .F_C_LIGHT_KHZ  (F_C_LIGHT_KHZ),
+    .F_C_HEAVY_KHZ  (F_C_HEAVY_KHZ),
+    .PM_LIGHT_DEG   (PM_LIGHT_DEG),
+    .PM_HEAVY_DEG   (PM_HEAVY_DEG),
+    .ERR_PCT        (ERR_PCT),
+    .IQ_UA          (IQ_UA),
+    .IPD_UA         (IPD_UA),
+    .I_PASS_MAX_MA  (I_PASS_MAX_MA),
+    .R_PASS_OHM     (R_PASS_OHM),
+    .C_OUT_UF       (C_OUT_UF),
+    .STEP_NS        (STEP_NS)
   ) ramp (
     .VIN      (vin),
     .DVDD     (dvdd),
@@ -107,6 +126,8 @@ module wake_bench #(
     .RAMP_EN  (ramp_en),
     .HANDOVER (1'b0),
     .BIAS_OK  (ramp_bias_ok),
+    .UV_OK    (ramp_uv_ok),
+    .OUT_OK   (ramp_out_ok),
     .VOUT     (ramp_vout),
     .IVIN     (ramp_ivin),
     .SS       (ramp_ss)
