@@ -126,13 +126,15 @@ class Parameters(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertEqual(figures(out), [])
         self.assertIn("does not compile", err)
-        self.assertIn("Missing value for parameter", err)
+        self.assertIn("Missing value for parameter `C_SS_PF`", err)
+        self.assertEqual(err.count("Missing value for parameter"), 1, err)
 
     def test_parameter_unknown(self):
         code, out, err = run_with(edit_parameters=lambda text: text + "C_LOAD_PF = 10\n")
         self.assertNotEqual(code, 0)
         self.assertEqual(figures(out), [])
         self.assertIn("does not compile", err)
+        self.assertIn("C_LOAD_PF", err)
 
 
 if __name__ == "__main__":
