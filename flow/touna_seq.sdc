@@ -20,7 +20,7 @@ set_load 0.01 [all_outputs]
 
 # Port budgets
 source /opt/signoff/sdc.tcl
-set inputs [get_ports {pd bias_ok}]
+set inputs [get_ports {pd bias_ok uv_ok out_ok}]
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max $io_budget $inputs
 set_input_delay {*}$outside -min 0 $inputs
@@ -28,7 +28,8 @@ set_output_delay {*}$outside -max $io_budget [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
 # Asynchronous inputs
-# PD is the registers' asynchronous reset and BIAS_OK enters a two-flop synchroniser, so neither has a hold or
-# removal check. Each keeps a bound of async_bound past its input budget, so that a long path still shows.
+# PD is the registers' asynchronous reset, and BIAS_OK, UV_OK and OUT_OK each enter a two-flop synchroniser, so
+# none has a hold or removal check. Each keeps a bound of async_bound past its input budget, so that a long path
+# still shows.
 set_max_delay -ignore_clock_latency [expr {$io_budget + $async_bound}] -from $inputs
 set_false_path -hold -from $inputs
