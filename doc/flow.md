@@ -15,26 +15,28 @@ The sequencer touna_seq runs from RTL to a routed layout through the stock OpenR
 |---|---|---|
 | clk | input | 1 MHz clock, 0.2 ns setup and 0.05 ns hold uncertainty |
 | pd | input | asynchronous reset: 200 ns input budget, at most 10 ns more to the registers, no removal check |
-| bias_ok | input | into the two-flop synchroniser: 200 ns input budget, at most 10 ns more, no hold check |
-| bias_en, ramp_en, handover, ready | output | 200 ns output budget, hold against 0 ns, 10 fF load |
+| bias_ok, uv_ok, out_ok | input | each into its two-flop synchroniser: 200 ns input budget, at most 10 ns more, no hold check |
+| bias_en, ramp_en, handover, ready, pgood | output | 200 ns output budget, hold against 0 ns, 10 fF load |
 
 - Every input is driven by sg13g2_buf_4.
 - The port budgets count from the mean clock arrival at the registers, as the sign-off tool's notes on timing describe. The SDC is read again once the clock tree is built, and timing repair follows.
-- PD and BIAS_OK keep a bound rather than a full false path, so a long wire to the first flops would still show.
+- PD and the three analog decisions keep a bound rather than a full false path, so a long wire to the first flops would still show.
 
 ## Results
 
-The table and the counts below are from the flow's reports of four runs of `signoff sim signoff/touna.toml flow`, which all gave the same figures. The CI run's bench `flow` gave the same worst slacks, 8.80 ns for setup and 0.123 ns for hold, and no routing violation.
+The table and the counts below are from one run of `signoff sim signoff/touna.toml flow -j 2` on the sequencer with UV_OK, OUT_OK and PGOOD, held to two cores. Its rows flow_setup, flow_hold and flow_violations were met.
 
 | corner | setup slack | hold slack |
 |---|---|---|
-| slow | 8.80 ns | 0.375 ns |
-| fast | 9.53 ns | 0.123 ns |
+| slow | 8.53 ns | 0.360 ns |
+| fast | 9.41 ns | 0.118 ns |
 
-- The worst setup path at both corners is PD's bound to a reset pin. Register to register the slack is above 990 ns, and at the outputs near 800 ns.
-- The worst hold path is the HANDOVER output at the fast corner. Repair after the tree added two hold buffers there, with a margin of 0.1 ns.
-- The detailed router ends with no violations after four iterations.
-- The block has 117 standard cells, 18 of them flip-flops, with 1,818 um² of cell area on a 5,309 um² core (34%). The die is 109.55 um square, most of it the supply ring's margin.
+- The worst setup path at the slow corner is PD's bound to a reset pin, that of a state register. At the outputs the setup slack is near 800 ns.
+- The worst hold path is the PGOOD output at the fast corner. Repair after the tree added four hold buffers, with a margin of 0.1 ns.
+- The detailed router ends with no violations after four iterations (62, 9, 5, then 0).
+- The block has 131 standard cells, 23 of them flip-flops, with 2,199 um² of cell area on a 6,439 um² core (34%). The die is 116.7 um square, most of it the supply ring's margin.
+
+Before UV_OK, OUT_OK and PGOOD, four runs and the CI run gave 8.80 ns for setup and 0.123 ns for hold, with 117 cells, 18 of them flip-flops.
 
 ## Settings against known traps
 
