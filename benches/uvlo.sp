@@ -33,8 +33,9 @@ XUVLO vinu 0 dvddu vref en enb pbias nbias uvok touna_uvlo
 XUV dvdd 0 uvok uvbuf touna_inbuf
 
 * a second lockout with its bias cut, so that only its divider draws from VIN
+* Its pair floats, so its VREF pin is tied to VIN: on the shared VREF its gate charge stopped a few runs at the enable edge.
 VMC vin vinc 0
-XCUT vinc 0 dvdd vref en enb vinc 0 uvcut touna_uvlo
+XCUT vinc 0 dvdd vinc en enb vinc 0 uvcut touna_uvlo
 
 .control
 set num_threads=1

@@ -51,6 +51,7 @@ XMDD DECIDE ENB GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 ; minimum: holds DECIDE
 * hysteresis switch drive
 XMLP LOCK PBIAS VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1   ; about 0.1 uA pull-up, locked out by default
 XMLN LOCK DECIDE GND GND sg13_hv_nmos w=1u l=1u ng=1     ; beats the pull-up once DECIDE passes its threshold
+XMLE LOCK EN VIN VIN sg13_hv_pmos w=0.3u l=0.45u ng=1    ; minimum: holds LOCK at VIN in power-down
 
 * current check on DVDD
 XMUS SENSE DECIDE SINK GND sg13_hv_nmos w=1u l=0.45u ng=1 ; switch on the decision
