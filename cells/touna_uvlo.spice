@@ -1,6 +1,7 @@
 .subckt touna_uvlo VIN GND DVDD VREF EN ENB PBIAS NBIAS UV_OK
 * divider, 35 equal units: 26 above TAP, 8 below, 1 shorted while locked out
-XRT1 VIN TOP1 GND rhigh w=0.5u l=80u        ; 260 kOhm a unit at tt, 9.1 MOhm in all: 0.66 uA at 3.6 V, bcs and 125 C
+* Cut at the top, so it rests at ground in power-down; floating at VIN, it stopped some mismatch runs at the enable edge in ngspice.
+XRT1 SWITCHED TOP1 GND rhigh w=0.5u l=80u        ; 260 kOhm a unit at tt, 9.1 MOhm in all: 0.66 uA at 3.6 V, bcs and 125 C
 XRT2 TOP1 TOP2 GND rhigh w=0.5u l=80u
 XRT3 TOP2 TOP3 GND rhigh w=0.5u l=80u
 XRT4 TOP3 TOP4 GND rhigh w=0.5u l=80u
@@ -34,9 +35,9 @@ XRB5 BOTTOM4 BOTTOM5 GND rhigh w=0.5u l=80u
 XRB6 BOTTOM5 BOTTOM6 GND rhigh w=0.5u l=80u
 XRB7 BOTTOM6 BOTTOM7 GND rhigh w=0.5u l=80u
 XRB8 BOTTOM7 HYSTERESIS GND rhigh w=0.5u l=80u
-XRH HYSTERESIS LOW GND rhigh w=0.5u l=80u ; 9 of 35 units once good: falling threshold 3.89 VREF = 2.33 V
-XMH HYSTERESIS LOCK LOW GND sg13_hv_nmos w=1u l=0.45u ng=1 ; a few kOhm against 260 kOhm
-XMEN LOW EN GND GND sg13_hv_nmos w=1u l=1u ng=1       ; long for low leakage at 3.6 V in power-down
+XRH HYSTERESIS GND GND rhigh w=0.5u l=80u ; 9 of 35 units once good: falling threshold 3.89 VREF = 2.33 V
+XMH HYSTERESIS LOCK GND GND sg13_hv_nmos w=1u l=0.45u ng=1 ; a few kOhm against 260 kOhm
+XMEN SWITCHED ENB VIN VIN sg13_hv_pmos w=1u l=1u ng=1    ; long for low leakage at 3.6 V in power-down
 
 * comparator, TAP against VREF
 XMT TAIL PBIAS VIN VIN sg13_hv_pmos w=1u l=4u ng=1     ; a quarter PBIAS unit, 0.6 uA at tt
