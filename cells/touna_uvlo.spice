@@ -1,7 +1,7 @@
 .subckt touna_uvlo VIN GND DVDD VREF EN ENB PBIAS NBIAS UV_OK
 * divider, 35 equal units: 26 above TAP, 8 below, 1 shorted while locked out
 * Cut at the top, so it rests at ground in power-down; floating at VIN, it stopped some mismatch runs at the enable edge in ngspice.
-XRT1 SWITCHED TOP1 GND rhigh w=0.5u l=80u        ; 260 kOhm a unit at tt, 9.1 MOhm in all: 0.66 uA at 3.6 V, bcs and 125 C
+XRT1 SWITCHED TOP1 GND rhigh w=0.5u l=80u        ; 260 kOhm a unit at tt, 9.1 MOhm in all: 0.68 uA at 3.6 V, bcs and 125 C
 XRT2 TOP1 TOP2 GND rhigh w=0.5u l=80u
 XRT3 TOP2 TOP3 GND rhigh w=0.5u l=80u
 XRT4 TOP3 TOP4 GND rhigh w=0.5u l=80u
