@@ -46,7 +46,7 @@ XM2 DECIDE VREF TAIL TAIL sg13_hv_pmos w=32u l=4u ng=8  ; matched to XM1
 XMN1 MIRROR MIRROR GND GND sg13_hv_nmos w=2u l=8u ng=1 ; long: low gm against the pair's, so its mismatch counts less
 XMN2 DECIDE MIRROR GND GND sg13_hv_nmos w=2u l=8u ng=1 ; matched to XMN1
 * DECIDE rises only when XM2 carries more than XM1's copy plus this fixed sink, so a starved pair locks out
-XMF DECIDE NBIAS GND GND sg13_hv_nmos w=0.3u l=40u ng=1 ; about 5% of the tail, which costs about 4 mV of offset
+XMF DECIDE NBIAS GND GND sg13_hv_nmos w=0.3u l=40u ng=1 ; about 5% of the tail: with the switches, the trip sits 3 to 9 mV above VREF
 XMDD DECIDE ENB GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 ; minimum: holds DECIDE low in power-down
 
 * hysteresis switch drive
