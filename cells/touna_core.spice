@@ -16,7 +16,7 @@ XCOMP EAO VIN GND touna_comp
 
 * gate buffer and pass device
 XBUF VIN GND EAO PG PBIAS RAMP_EN_H touna_buffer
-XPASS VIN PG VOUT FB GND touna_pass
+XPASS VIN PG VOUT FB TAP GND touna_pass
 
 * wire loads
 * PBIAS and NBIAS run to the amplifier and the buffer, SENSE from the divider across the pass device
