@@ -8,8 +8,8 @@ XMP VOUT PG VIN VIN sg13_hv_pmos w=3200u l=0.45u ng=320
 * R1 and R2 are split alike, so each carries four heads and FB stays at VOUT/2
 XR1A VOUT TAP GND rppd w=1.4u l=75.325u
 XR1B TAP FB GND rppd w=1.4u l=5.875u     ; 1.085 kOhm with its heads puts TAP at 0.5376 VOUT
-XR2A FB R2MID GND rppd w=1.4u l=75.325u
-XR2B R2MID GND GND rppd w=1.4u l=5.875u  ; as XR1B
+XR2A FB R2MIDDLE GND rppd w=1.4u l=75.325u
+XR2B R2MIDDLE GND GND rppd w=1.4u l=5.875u  ; as XR1B
 
 * feed-forward capacitor across R1
 * 60 pF puts its zero at 177 kHz and its pole at 354 kHz, between the two crossovers
