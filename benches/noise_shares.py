@@ -7,7 +7,7 @@ from pathlib import Path
 SHARES = [
     ("vn_ota_uvrms", ["xdut.xota"]),
     ("vn_reference_uvrms", ["rref"]),
-    ("vn_divider_uvrms", ["xdut.xpass.xr1", "xdut.xpass.xr2"]),
+    ("vn_divider_uvrms", ["xdut.xpass.xr1a", "xdut.xpass.xr1b", "xdut.xpass.xr2a", "xdut.xpass.xr2b"]),
 ]
 TOTAL = "onoise_total"
 RAW_FILE = "noise_totals.raw"

@@ -2,7 +2,8 @@
 VB vinb 0 {vdd}
 VDVDD dvdd 0 {dvdd}
 XSHIFT dvdd vinb 0 dvdd enable enableb touna_levelshift
-XBIAS vinb 0 dvdd enable enableb pbias nbias bias_ok touna_bias
+VREFB vrefb 0 0.6
+XBIAS vinb 0 dvdd vrefb enable enableb pbias nbias bias_ok touna_bias
 
 * EAO targets
 VLO tlo 0 0.8
@@ -27,7 +28,7 @@ VL vinl 0 {vdd}
 XSHIFTRAMP dvdd vinl 0 dvdd rampen rampenb touna_levelshift
 XCOMP eao vinl 0 touna_comp
 XBUF vinl 0 eao pg pbias rampen touna_buffer
-XPASS vinl pg vout fb 0 touna_pass
+XPASS vinl pg vout fb tap 0 touna_pass
 CWEAO eao 0 15f
 * the regulated output, which keeps the pass device in saturation
 VOUT vout 0 1.2

@@ -1,6 +1,8 @@
 TOUNA power-down current, entered from regulation
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_uvlo.spice
+.include $ROOT/cells/touna_pgood.spice
 .include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .include $ROOT/cells/touna_ota.spice
@@ -18,7 +20,7 @@ RREF vrefsrc vref 10k
 * enables high, then all low at 20 us as the sequencer's reset does
 VEN ensrc 0 pwl(0 {dvdd} 20u {dvdd} 20.005u 0)
 REN ensrc en 10k
-XDUT vin 0 dvdd vref vout fb fb en en en bias_ok touna_core
+XDUT vin 0 dvdd vref vout fb fb en en en bias_ok uv_ok out_ok touna_core
 
 * 100 uA at 1.2 V as a resistor, so the output decays without going negative
 COUT vout cesr 1u

@@ -31,21 +31,24 @@ XOK dvdd 0 biasok okbuf touna_inbuf
 .control
 set num_threads=1
 save v(vref) v(okbuf) v(dvdd) @n.xbias.xmrp.nsg13_hv_pmos[ids]
-tran 5n 150u
+tran 20n 150u
 let vdh = v(dvdd)[0]/2
 meas tran ok_before max v(okbuf) from=3u to=12u
-meas tran t_rise when v(okbuf)=$&vdh rise=1 from=10u
-meas tran t_fall when v(okbuf)=$&vdh fall=1 from=75u
-meas tran vref_ok_v find v(vref) at=t_rise
-meas tran vref_lost_v find v(vref) at=t_fall
 meas tran icheck find @n.xbias.xmrp.nsg13_hv_pmos[ids] at=78u
-let vref_hysteresis_mv = (vref_ok_v - vref_lost_v)*1e3
 let ok_without_vref_v = ok_before
 let icheck_ua = abs(icheck)*1e6
-echo "vref_ok_v = $&vref_ok_v"
-echo "vref_lost_v = $&vref_lost_v"
-echo "vref_hysteresis_mv = $&vref_hysteresis_mv"
 echo "ok_without_vref_v = $&ok_without_vref_v"
 echo "icheck_ua = $&icheck_ua"
+* a check that reads good without VREF has no threshold to measure
+if ok_before lt vdh
+  meas tran t_rise when v(okbuf)=$&vdh rise=1 from=10u
+  meas tran t_fall when v(okbuf)=$&vdh fall=1 from=75u
+  meas tran vref_ok_v find v(vref) at=t_rise
+  meas tran vref_lost_v find v(vref) at=t_fall
+  let vref_hysteresis_mv = (vref_ok_v - vref_lost_v)*1e3
+  echo "vref_ok_v = $&vref_ok_v"
+  echo "vref_lost_v = $&vref_lost_v"
+  echo "vref_hysteresis_mv = $&vref_hysteresis_mv"
+end
 .endc
 .end

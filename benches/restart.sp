@@ -2,6 +2,8 @@ TOUNA restart from a charged output after a short power-down
 .include $ROOT/cells/touna_inbuf.spice
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_uvlo.spice
+.include $ROOT/cells/touna_pgood.spice
 .include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .include $ROOT/cells/touna_ota.spice
@@ -24,7 +26,7 @@ RCLK clksrc clk 10k
 VPD pdsrc 0 pwl(0 {dvdd} 5u {dvdd} 5.005u 0 300u 0 300.005u {dvdd} 400u {dvdd} 400.005u 0)
 RPD pdsrc pd 10k
 
-XDUT vin 0 dvdd vref clk pd vout ready touna
+XDUT vin 0 dvdd vref clk pd vout ready pgood touna
 
 * load as a resistor, so it draws its current only as the output rises
 COUT vout cesr 1u

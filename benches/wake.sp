@@ -2,6 +2,8 @@ TOUNA wake-up of the whole circuit with the co-simulated sequencer
 .include $ROOT/cells/touna_inbuf.spice
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_uvlo.spice
+.include $ROOT/cells/touna_pgood.spice
 .include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .include $ROOT/cells/touna_ota.spice
@@ -23,7 +25,7 @@ RCLK clksrc clk 10k
 VPD pdsrc 0 pwl(0 {dvdd} 5u {dvdd} 5.005u 0)
 RPD pdsrc pd 10k
 
-XDUT vin 0 dvdd vref clk pd vout ready touna
+XDUT vin 0 dvdd vref clk pd vout ready pgood touna
 
 * load as a resistor, so it draws its current only as the output rises
 COUT vout cesr 1u
@@ -48,6 +50,7 @@ meas tran t_enable when v(pd)=half fall=1
 meas tran t_ramp when v(xdut.ramp_en)=half rise=1
 meas tran t_handover when v(xdut.handover)=half rise=1
 meas tran t_ready when v(ready)=half rise=1
+meas tran t_pgood when v(pgood)=half rise=1
 
 * final output, and the last time outside 2% of it or outside 1.176 V to 1.224 V
 * an output that never enters the band is outside at the last point, so the wake-up runs to the end
@@ -58,6 +61,8 @@ let outside = (v(vout) lt low) or (v(vout) gt high) or (v(vout) lt 1.176) or (v(
 let t_regulated = vecmax(time*outside)
 let t_wake_us = (t_regulated - t_enable)*1e6
 let ready_margin_us = (t_ready - t_regulated)*1e6
+let pgood_margin_us = (t_pgood - t_regulated)*1e6
+let pgood_lead_us = (t_ready - t_pgood)*1e6
 
 * ramp time, steps and peaks
 meas tran t_ss98 when v(xdut.xcore.ss)=0.588 rise=1
@@ -74,6 +79,8 @@ let iin_peak_ma = -iin_min*1e3
 echo "vout_v = $&vout_v"
 echo "t_wake_us = $&t_wake_us"
 echo "ready_margin_us = $&ready_margin_us"
+echo "pgood_margin_us = $&pgood_margin_us"
+echo "pgood_lead_us = $&pgood_lead_us"
 echo "iin_peak_ma = $&iin_peak_ma"
 echo "t_ramp_us = $&t_ramp_us"
 echo "vout_step_handover_mv = $&vout_step_handover_mv"

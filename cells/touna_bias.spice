@@ -16,7 +16,7 @@ XMS PBIAS KICK GND GND sg13_hv_nmos w=0.3u l=4u ng=1     ; draws the PBIAS diode
 * reference check, VREF against a device threshold
 XMRP CHECK PBIAS VIN VIN sg13_hv_pmos w=1u l=2u ng=1      ; half a PBIAS unit
 XMRC CHECK DVDD CHECKL GND sg13_hv_nmos w=2u l=0.45u ng=1 ; cascode: holds the thin-oxide drain below DVDD
-XMRV CHECKL VREF GND GND sg13_lv_nmos w=0.5u l=2u ng=1    ; conducts the half unit from VGS = 0.33 V at ff 125 C to 0.46 V at ss -40 C
+XMRV CHECKL VREF GND GND sg13_lv_nmos w=0.5u l=2u ng=1    ; carries the half unit from VREF = 0.36 V at ff to 0.45 V at ss, either temperature
 XMRIP REF_OK CHECK VIN VIN sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMRIN REF_OK CHECK GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
 

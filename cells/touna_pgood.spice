@@ -1,4 +1,3 @@
-* Power-good comparator: OUT_OK is high on DVDD while the divider tap TAP is above VREF, with hysteresis.
 .subckt touna_pgood VIN GND DVDD VREF TAP EN ENB PBIAS NBIAS OUT_OK
 * input pair
 XMT TAIL PBIAS VIN VIN sg13_hv_pmos w=2u l=8u ng=4                ; four fingers of XMFP, about 0.6 uA at tt; the block's whole budget is 2.5 uA at ff

@@ -1,6 +1,8 @@
 TOUNA loop gain by Tian's method at FB for the datasheet
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_uvlo.spice
+.include $ROOT/cells/touna_pgood.spice
 .include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .include $ROOT/cells/touna_ota.spice
@@ -17,7 +19,7 @@ RREF vrefsrc vref 10k
 
 * enables held high through the level shifters
 VEN en 0 {dvdd}
-XDUT vin 0 dvdd vref vout fb sense en en en bias_ok touna_core
+XDUT vin 0 dvdd vref vout fb sense en en en bias_ok uv_ok out_ok touna_core
 
 * probe between the divider tap and the amplifier input
 VPROBE sense fb dc 0 ac 0

@@ -1,6 +1,8 @@
 TOUNA output noise density for the datasheet
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_uvlo.spice
+.include $ROOT/cells/touna_pgood.spice
 .include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .include $ROOT/cells/touna_ota.spice
@@ -17,7 +19,7 @@ RREF vrefsrc vref 10k
 
 * enables held high through the level shifters
 VEN en 0 {dvdd}
-XDUT vin 0 dvdd vref vout fb fb en en en bias_ok touna_core
+XDUT vin 0 dvdd vref vout fb fb en en en bias_ok uv_ok out_ok touna_core
 
 * load
 COUT vout cesr 1u

@@ -26,7 +26,7 @@ WAKE_DECK = ("wake", "benches/wake.sp", ["t_wake_us", "vout_v"], None)
 # The sequencer's steps, and what the wake deck derives from them, never come in a wake-up that stalls.
 WAKE_MAY_FAIL = ["t_ramp", "t_handover", "t_ready", "t_ss98", "t_after", "t_ramp_us", "ready_margin_us",
                  "vout_before_ramp", "vout_before_handover", "vout_after_handover", "vout_step_handover_mv",
-                 "vout_before_ramp_mv"]
+                 "vout_before_ramp_mv", "t_pgood", "pgood_margin_us", "pgood_lead_us"]
 MODEL_SOURCES = ["rtl/touna_seq.sv", "model/touna_analog.sv", "model/touna.sv"]
 # the blocks' thresholds, each beside the model's own, which the threshold bench prints as model_ and the name
 THRESHOLDS = [("refcheck", "vref_ok_v"), ("uvlo", "vin_rise_v"), ("uvlo", "vin_fall_v"), ("pgood", "vout_fall_v"),

@@ -1,6 +1,8 @@
 TOUNA model parameters: pass device current at the buffer's full drive, and its dropout resistance
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
+.include $ROOT/cells/touna_uvlo.spice
+.include $ROOT/cells/touna_pgood.spice
 .include $ROOT/cells/touna_softstart_body.spice
 .include $ROOT/cells/touna_softstart.spice
 .include $ROOT/cells/touna_ota.spice
@@ -18,7 +20,7 @@ VREFSRC vref 0 0.6
 VEN en 0 {dvdd}
 * the amplifier's FB input held at ground, so EAO and PG go as low as the amplifier and buffer take them
 VSENSE sense 0 0
-XDUT vin 0 dvdd vref vout fb sense en en en bias_ok touna_core
+XDUT vin 0 dvdd vref vout fb sense en en en bias_ok uv_ok out_ok touna_core
 VOUT vout 0 1.2
 .control
 set num_threads=1
