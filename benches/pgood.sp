@@ -28,9 +28,9 @@ XLP dp pbias vin vin sg13_hv_pmos w=44u l=2u ng=22
 VDN dn 0 1.5
 XLN dn nbias 0 0 sg13_hv_nmos w=1u l=2u ng=1
 
-* pass device off; VOUT falls at 1.5 mV/us from 1.2 V to 1.05 V and rises back,
+* pass device off; VOUT falls at 2 mV/us from 1.2 V to 1.08 V and rises back,
 * then falls from 1.2 V to 1.0 V in 1 us
-VOSRC vosrc 0 pwl(0 1.2 20u 1.2 120u 1.05 220u 1.2 240u 1.2 241u 1.0)
+VOSRC vosrc 0 pwl(0 1.2 10u 1.2 70u 1.08 130u 1.2 140u 1.2 141u 1.0)
 ROUT vosrc vout 10
 XPASS vin vin vout fb tap 0 touna_pass
 
@@ -43,13 +43,13 @@ XOK dvdd 0 ok okbuf touna_inbuf
 .control
 set num_threads=1
 save v(vout) v(tap) v(ok) v(dvdd) i(VMC) i(VMD)
-tran 10n 250u
+tran 20n 150u
 let vdh = v(dvdd)[0]/2
 let icomp = i(VMC) + i(VMD)
 
 * thresholds on the slow sweep
-meas tran t_fall_slow when v(ok)=$&vdh fall=1 from=20u to=120u
-meas tran t_rise_slow when v(ok)=$&vdh rise=1 from=120u to=220u
+meas tran t_fall_slow when v(ok)=$&vdh fall=1 from=10u to=70u
+meas tran t_rise_slow when v(ok)=$&vdh rise=1 from=70u to=130u
 meas tran vout_fall_v find v(vout) at=t_fall_slow
 meas tran vout_rise_v find v(vout) at=t_rise_slow
 meas tran tap_fall_v find v(tap) at=t_fall_slow
@@ -57,13 +57,13 @@ meas tran tap_fall_v find v(tap) at=t_fall_slow
 * delay after the fast fall
 * The feed-forward capacitor carries the fall to TAP ahead of the divider's ratio, so t_fall_us,
 * from VOUT's crossing, is shorter than t_fall_tap_us, from TAP's, and may be negative.
-meas tran t_cross when v(vout)=$&vout_fall_v fall=1 from=240u
-meas tran t_tap when v(tap)=$&tap_fall_v fall=1 from=240u
-meas tran t_ok when v(ok)=$&vdh fall=1 from=240u
+meas tran t_cross when v(vout)=$&vout_fall_v fall=1 from=140u
+meas tran t_tap when v(tap)=$&tap_fall_v fall=1 from=140u
+meas tran t_ok when v(ok)=$&vdh fall=1 from=140u
 
 * currents, good, not good and in power-down
-meas tran i_good find icomp at=238u
-meas tran i_bad find icomp at=249u
+meas tran i_good find icomp at=138u
+meas tran i_bad find icomp at=149u
 meas tran ok_pd max v(ok) from=0 to=2u
 meas tran ipd avg icomp from=1u to=2u
 

@@ -5,14 +5,14 @@ TOUNA lockout: thresholds, divider and comparator currents, power-down current
 .include $ROOT/cells/touna_uvlo.spice
 .option method=gear reltol=1e-4
 
-* VIN held at 3.6 V in power-down, enabled at 60 us, down to 2.0 V and back up at 1 mV/us
-VIN vin 0 pwl(0 3.6 200u 3.6 1800u 2.0 1900u 2.0 3500u 3.6 3550u 3.6)
+* VIN held at 3.6 V in power-down, enabled at 20 us, to 2.8 V, down to 2.2 V and back up at 2 mV/us
+VIN vin 0 pwl(0 3.6 100u 3.6 120u 2.8 420u 2.2 450u 2.2 750u 2.8 760u 2.8)
 VDD dvdd 0 {dvdd}
 VREFSRC vrefsrc 0 0.6
 RREF vrefsrc vref 10k
 
 * BIAS_EN from a DVDD-level pin, on at 60 us
-VEN enpin 0 pwl(0 0 60u 0 60.003u {dvdd})
+VEN enpin 0 pwl(0 0 20u 0 20.003u {dvdd})
 REN enpin enpad 10k
 XBUF dvdd 0 enpad enbuf touna_inbuf
 XLS dvdd vin 0 enbuf en enb touna_levelshift
@@ -40,21 +40,21 @@ XCUT vinc 0 dvdd vinc en enb vinc 0 uvcut touna_uvlo
 .control
 set num_threads=1
 save v(vin) v(uvbuf) v(dvdd) i(VMV) i(VMD) i(VMC)
-tran 1u 3550u
+tran 1u 760u
 let vdh = v(dvdd)[0]/2
 let iblock = i(VMV)
 let idivider = i(VMC)
 let icomparator = i(VMV) - i(VMC) + i(VMD)
-meas tran t_fall when v(uvbuf)=$&vdh fall=1 from=150u
-meas tran t_rise when v(uvbuf)=$&vdh rise=1 from=1800u
+meas tran t_fall when v(uvbuf)=$&vdh fall=1 from=100u
+meas tran t_rise when v(uvbuf)=$&vdh rise=1 from=420u
 meas tran vin_fall_v find v(vin) at=t_fall
 meas tran vin_rise_v find v(vin) at=t_rise
-meas tran uv_ok_power_down max v(uvbuf) from=10u to=60u
-meas tran uv_ok_enabled min v(uvbuf) from=150u to=200u
-meas tran ipd avg iblock from=40u to=60u
-meas tran idiv avg idivider from=150u to=200u
-meas tran icomp_good avg icomparator from=150u to=200u
-meas tran icomp_locked avg icomparator from=1850u to=1900u
+meas tran uv_ok_power_down max v(uvbuf) from=5u to=20u
+meas tran uv_ok_enabled min v(uvbuf) from=70u to=100u
+meas tran ipd avg iblock from=10u to=20u
+meas tran idiv avg idivider from=70u to=100u
+meas tran icomp_good avg icomparator from=70u to=100u
+meas tran icomp_locked avg icomparator from=425u to=450u
 let hysteresis_mv = (vin_rise_v - vin_fall_v)*1e3
 let ipd_na = ipd*1e9
 let idiv_ua = idiv*1e6

@@ -10,18 +10,20 @@ The datasheet, doc/datasheet.md, has the block diagram, the pins, the conditions
 
 | cell | what it is |
 |---|---|
-| touna_bias | constant-gm bias with rppd degeneration, start-up branch, power-down of every branch, BIAS_OK on DVDD |
+| touna_bias | constant-gm bias with rppd degeneration, start-up branch, power-down of every branch, BIAS_OK on DVDD: the bias current flows and VREF is above a thin-oxide NMOS's threshold at half a bias unit |
+| touna_uvlo | lockout: a 35-unit rhigh divider on VIN against VREF, a PMOS comparator whose decision is a current comparison, one divider unit switched for hysteresis, UV_OK on DVDD; divider and comparator cut in power-down |
+| touna_pgood | power-good comparator: the divider's tap at 0.5376 VOUT against VREF, hysteresis by two switched mirror fingers, OUT_OK on DVDD; cut in power-down |
 | touna_ota | modified recycling folded cascode OTA, 45 uA, Gm_eff about 390 uS, derived and drawn in the note "touna_ota: error amplifier" |
 | touna_comp | Rz (rppd, 200 kOhm) in series with Cc (cap_cmim, 150 pF) from EAO to VIN |
 | touna_buffer | PMOS source follower from EAO to PG, 20 uA; EAO and PG held at VIN and the drain open while RAMP_EN is low |
-| touna_pass | pass PMOS (3.2 mm), rppd divider of 2 x 15 kOhm, Cff of 60 pF |
+| touna_pass | pass PMOS (3.2 mm), rppd divider of 2 x 15 kOhm with R1 and R2 each split for the power-good tap, Cff of 60 pF |
 | touna_softstart_body | VREF plus a PTAT offset held across 670 kOhm of rppd, one strongly inverted copy of that current from VIN into C_ss (34 pF), a comparator that stops it between 6.6 mV below and 0.4 mV above VREF, a 260 kOhm switch that closes the rest; HANDOVER switch |
 | touna_softstart | joins the body's resistor node to its amplifier input, which the soft-start loop bench opens |
 | touna_levelshift | DVDD to VIN shifter: a latch whose lines are driven by inverters on VIN, no static current, off when DVDD is absent |
 | touna_inbuf | two-inverter input stage on DVDD |
 | touna_core, touna | the wiring of the blocks; touna adds the input stages and the sequencer |
 
-The sequencer (rtl/touna_seq.sv) holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, ramps the soft-start for 150 cycles, closes HANDOVER, and raises READY 100 cycles later. If BIAS_OK falls, it goes back to waiting for the bias with RAMP_EN low.
+The sequencer (rtl/touna_seq.sv) holds everything off while PD is 1. After PD falls it enables the bias, waits until BIAS_OK and UV_OK have held for 8 clock cycles, ramps the soft-start for 150 cycles, closes HANDOVER, and raises READY 100 cycles later. PGOOD is low in every state but ON, and in ON follows OUT_OK and UV_OK. A low UV_OK in RAMP or ON drops READY and PGOOD and nothing else, so a brown-out keeps the charged output; if BIAS_OK falls (VIN or VREF lost), it goes back to waiting for the bias with RAMP_EN low, and the output restarts with its soft start. BIAS_OK, UV_OK and OUT_OK each pass two flops.
 
 The real-number model (model/touna.sv, model/touna_analog.sv) wraps the sequencer's RTL with the analog part's equations, whose parameters the model bench takes from block simulations at each corner. The sequencer has a self-checking bench around the model and a reset test, both in Icarus (benches/logic/, note "Sequencer bench and reset test"), and goes through the stock OpenROAD flow (flow/, note "touna_seq through the stock OpenROAD flow").
 

@@ -1,6 +1,6 @@
 # TOUNA: 1.2 V low-noise linear regulator
 
-TOUNA is a linear regulator hard macro on IHP SG13G2 for the analog and clock rails of a power-management chip. It takes 2.7 V to 3.6 V, sets its output at twice a 0.6 V reference, and supplies 100 uA to 10 mA into an external 1 uF capacitor. Its error amplifier is a modified recycling folded cascode OTA of sg13_hv devices, drawn from the kit's device cells. A small sequencer on the 1.2 V logic rail wakes it with a soft start and raises READY.
+TOUNA is a linear regulator hard macro on IHP SG13G2 for the analog and clock rails of a power-management chip. It takes 2.7 V to 3.6 V, sets its output at twice a 0.6 V reference, and supplies 100 uA to 10 mA into an external 1 uF capacitor. Its error amplifier is a modified recycling folded cascode OTA of sg13_hv devices, drawn from the kit's device cells. A small sequencer on the 1.2 V logic rail wakes it with a soft start and raises READY. A lockout on VIN, a check that VREF is present and a power-good comparator with its own pin, PGOOD, guard the wake-up and report the output.
 
 ## Features
 
@@ -18,15 +18,25 @@ TOUNA is a linear regulator hard macro on IHP SG13G2 for the analog and clock ra
  VREF ──10k──┬───────────────[HANDOVER switch]──┐
              └─[VREF across rppd]─> ramp ─> SS ─┴─> INN ┐
                                                         ├─ MRFC OTA ─> EAO ─[follower]─> PG ─[pass PMOS]─> VOUT ─┬─ 1 uF
- FB ───────────────────────────────────────────────> INP┘      │                                                 ├─ R1 ∥ Cff
-                                                             Rz─Cc to VIN                                   FB ──┤
-                                                                                                                 └─ R2
+ FB ───────────────────────────────────────────────> INP┘      │                                                 ├─ R1a ∥ Cff
+                                                             Rz─Cc to VIN                                  TAP ──┤  (R1a+R1b)
+                                                                                                            FB ──┤─ R1b
+                                                                                                                 └─ R2a, R2b
  CLK, PD ─> input stages ─> sequencer ─> BIAS_EN, RAMP_EN, HANDOVER ─> level shifters ─> VIN domain
-                                 ^   └──────> READY
-                                 └── BIAS_OK <── constant-gm bias ─> OTA, buffer and soft-start currents
+                             ^  ^  ^  └──────> READY, PGOOD
+                             │  │  └── BIAS_OK <── constant-gm bias (current check, and VREF above a device threshold)
+                             │  └───── UV_OK <──── lockout: rhigh divider on VIN against VREF, hysteretic comparator
+                             └──────── OUT_OK <─── power-good: TAP (0.5376 VOUT) against VREF, hysteretic comparator
 ```
 
 The sequencer holds everything off while PD is 1. After PD falls it enables the bias, waits for BIAS_OK and 8 clock cycles, and runs the soft-start for 150 cycles: a 0.2 uA copy, drawn from VIN, of a current set by VREF across rppd charges C_ss from 0 V; a comparator stops it between 6.6 mV below and 0.4 mV above VREF (30 mismatch samples at -40 C and 125 C at every corner, `signoff sim signoff/touna.toml softstart --corner tt,slow,fast`, schematic with the extracted amplifier as load; four of the 30 at slow, -40 C stop above VREF), a switch through 260 kOhm closes the rest, and the amplifier makes VOUT follow 2 SS. HANDOVER then ties the amplifier's input to VREF, and READY rises 100 cycles later. If BIAS_OK falls, the sequencer returns to waiting for the bias with the soft-start discharged.
+
+Three decisions reach the sequencer from the VIN domain, each shifted to DVDD as a current comparison, so that a starved comparator or bias reads as "not good":
+- BIAS_OK: the bias current flows, and VREF is above the reference check, a thin-oxide NMOS carrying half a bias unit. Without VREF the sequencer waits in BIAS with the pass device off; a VREF lost later restarts the sequence with its soft start.
+- UV_OK: the lockout, a tap of an rhigh divider on VIN against VREF, with a divider segment switched for hysteresis. The sequencer leaves BIAS only with both BIAS_OK and UV_OK. In RAMP and ON a low UV_OK drops READY and PGOOD and nothing else, so a brown-out keeps the charged output and the loop regulates as far as VIN allows; only BIAS_OK restarts the sequence.
+- OUT_OK: the power-good comparator, a tap at 0.5376 VOUT in the divider against VREF, so VOUT below about 93% of 1.2 V reads not good. R1 and R2 are each split in two so that the extra resistor heads cancel; the tap draws no current.
+
+PGOOD is low in every state but ON, and in ON follows OUT_OK and UV_OK through two flops.
 
 ## Pins
 
@@ -39,7 +49,8 @@ The sequencer holds everything off while PD is 1. After PD falls it enables the 
 | CLK | DVDD input | 1 MHz | |
 | PD | DVDD input, static | | 1 is power-down and resets the sequencer |
 | VOUT | analog output | 1.2 V | 1 uF external, ESR 10 mOhm to 100 mOhm |
-| READY | DVDD output | | rises 100 cycles after HANDOVER |
+| READY | DVDD output | | rises 100 cycles after HANDOVER, low while VIN is under the lockout |
+| PGOOD | DVDD output | | in ON, high while VOUT is above the power-good threshold and VIN above the lockout |
 
 ## Conditions of use
 

@@ -305,3 +305,38 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Cause: `v(dvdd)[0]` and `v(vin)[0]` were the supplies' values while they were constant.
 - Fix: both thresholds take the supply's last sample. `signoff sim signoff/touna.toml softstart --corner tt,slow,fast -j 8`: every row met with the figures of the CI run to 0.1 us and 0.01 mV (ramp 105.4 us to 106.5 us at tt, 127.5 us to 128.6 us at slow, 85.8 us to 86.9 us at fast; SS at most 0.46 mV above VREF before HANDOVER), and the stop point 6.6 mV below to 0.4 mV above VREF, four of the 30 samples at slow, -40 C above it.
 
+
+## Lockout's trip 23 mV above VREF
+- Seen: the first touna_uvlo rose at 2.647 V at tt in its block bench (`signoff sim signoff/touna.toml uvlo --corner tt`), against a ratio that puts the trip at 2.55 V.
+- Cause: the fixed sink that makes a starved comparator read as lockout was 17% of the tail, and the 8u/4u pair sat in moderate inversion (gm/I about 14 /V), so the sink took about 23 mV of the pair's input to overcome.
+- Fix: the sink is about 5% of the tail and the pair 32u/4u (gm/I about 20 /V). The trip moved to 2.565 V at tt; with 30 samples at every corner and at -40 C and 125 C it is 2.549 V to 2.609 V.
+
+## Lockout's mismatch runs stopped at the enable edge
+- Seen: 3 of the lockout block bench's 180 mismatch runs stopped on "timestep too small" at the enable edge or at a trip. A tighter trtol or a shorter time step only moved the failures to other samples.
+- Cause: nodes left floating in power-down. The divider, cut at the bottom, floated at VIN, and so did the hysteresis switch's gate; the bench's second lockout, whose bias pins are cut to read the divider's current alone, hung its floating pair on the shared VREF through its gate capacitance.
+- Fix: the divider is cut at the top, so it rests at ground in power-down; a small PMOS on EN holds the hysteresis gate at VIN; the second lockout's VREF pin is tied to its own VIN. All 180 runs then finished with the default tolerances.
+
+## Noise shares lost the divider after its split
+- Seen: with R1 and R2 each split in two for the power-good tap, the noise bench's post step stopped on "no noise source under xdut.xpass.xr1, xdut.xpass.xr2", so the noise rows were not measured.
+- Cause: benches/noise_shares.py summed the divider's share from the instance names of the whole resistors.
+- Fix: it sums the four pieces, xr1a, xr1b, xr2a and xr2b. The noise at tt is 18.81 uVrms, as before the split, with the divider's share 7.29 uVrms (`signoff sim signoff/touna.toml noise --corner tt`).
+
+## Planted BIAS_OK fault stopped applying after the reference check
+- Seen: `git apply --check` refused tests/faults/bias_ok_reference_short.patch once touna_bias held the reference check: the patch's context still showed the current check's sink going to ground.
+- Cause: the sink now goes through the reference check's switch, which changed the context lines around the reference PMOS.
+- Fix: the patch was made again from the new cell with the same one-line change, and every patch in tests/faults/ is checked with `git apply --check` after a cell changes.
+
+## Power-good's fixed pull-down did not follow the tail
+- Seen: in the power-good block bench the falling threshold sat at 95.1% of 1.2 V at tt, 125 C, against 92.7% at -40 C.
+- Cause: the fixed pull-down that makes a starved comparator read not good was a 0.3u/15u NMOS copy of NBIAS, which drew 0.10 of the PBIAS tail at -40 C and 0.17 at 125 C.
+- Fix: the pull-down is one tail-shaped PBIAS finger through an 8:1 NMOS mirror, 1/32 of the tail at every corner. With 30 samples at every corner and at -40 C and 125 C the falling threshold is 91.99% to 93.17%.
+
+## Power-good comparator over its current and hysteresis
+- Seen: the first cut, with half a bias unit as its tail and a 0.15u/10u DVDD pull-up, drew 2.66 uA at fast, 125 C, the pull-up alone 1.06 uA at fast, -40 C; two switched mirror fingers of six gave 3.4% of hysteresis at tt, and an 8u/2u pair put the falling threshold near 91.6% at fast, 125 C with a sigma of about 0.45%.
+- Cause: the pair sat in moderate inversion, above the n Vt ln(ratio) estimate of the hysteresis, and its small area set the offset.
+- Fix: a quarter-unit tail and a 30 um pull-up (1.44 uA at most), a hysteresis ratio of 2/11 (1.29% to 2.53% over corners and samples), and a 16u/4u pair with a 10/11 mirror (sigma about 0.25%).
+
+## Level shifter stalled the solver when BIAS_EN fell in mismatch runs
+- Seen: in the power-good block bench, a BIAS_EN fall stopped ngspice with "timestep too small" at the shifter's latch node in 1 of 8 samples at ss, -40 C with a 3 ns pin edge, and in 6 of 30 with a 1 us edge; a 2 ns maximum step did not help.
+- Cause: not found. The stall is in the shifter's latch as it flips, in mismatch samples only.
+- Fix: none in the shifter. The bench takes its power-down figures in its first 2 us, before BIAS_EN rises. No bench of the configuration powers down with mismatch; one that does will meet the stall.
