@@ -4,10 +4,10 @@ TOUNA reference check: VREF at which BIAS_OK rises and falls
 .include $ROOT/cells/touna_bias.spice
 .option method=gear reltol=1e-4
 
-* supplies; VREF rises 0 to 0.6 V over 30 us and falls back over 30 us, through its 10 kOhm source
+* supplies; VREF rises 0 to 0.6 V over 60 us and falls back over 60 us, through its 10 kOhm source
 VIN vin 0 {vdd}
 VDD dvdd 0 {dvdd}
-VREFSRC vrefsrc 0 pwl(0 0 10u 0 40u 0.6 45u 0.6 75u 0)
+VREFSRC vrefsrc 0 pwl(0 0 10u 0 70u 0.6 80u 0.6 140u 0)
 RREF vrefsrc vref 10k
 
 * BIAS_EN from a DVDD-level pin, on at 2 us
@@ -31,20 +31,27 @@ XOK dvdd 0 biasok okbuf touna_inbuf
 .control
 set num_threads=1
 save v(vref) v(okbuf) v(dvdd) @n.xbias.xmrp.nsg13_hv_pmos[ids]
-tran 20n 80u
+tran 20n 150u
 let vdh = v(dvdd)[0]/2
 meas tran ok_before max v(okbuf) from=3u to=12u
-meas tran icheck find @n.xbias.xmrp.nsg13_hv_pmos[ids] at=43u
+meas tran icheck find @n.xbias.xmrp.nsg13_hv_pmos[ids] at=78u
 let ok_without_vref_v = ok_before
 let icheck_ua = abs(icheck)*1e6
 echo "ok_without_vref_v = $&ok_without_vref_v"
 echo "icheck_ua = $&icheck_ua"
 * a check that reads good without VREF has no threshold to measure
+* A BIAS_OK that never rises stayed low up to the highest VREF, which is then its threshold.
+let rose = vecmax(v(okbuf)) gt vdh
 if ok_before lt vdh
-  meas tran t_rise when v(okbuf)=$&vdh rise=1 from=10u
-  meas tran t_fall when v(okbuf)=$&vdh fall=1 from=42u
-  meas tran vref_ok_v find v(vref) at=t_rise
-  meas tran vref_lost_v find v(vref) at=t_fall
+  if rose
+    meas tran t_rise when v(okbuf)=$&vdh rise=1 from=10u
+    meas tran t_fall when v(okbuf)=$&vdh fall=1 from=75u
+    meas tran vref_ok_v find v(vref) at=t_rise
+    meas tran vref_lost_v find v(vref) at=t_fall
+  else
+    let vref_ok_v = vecmax(v(vref))
+    let vref_lost_v = vref_ok_v
+  end
   let vref_hysteresis_mv = (vref_ok_v - vref_lost_v)*1e3
   echo "vref_ok_v = $&vref_ok_v"
   echo "vref_lost_v = $&vref_lost_v"

@@ -3,7 +3,7 @@ TOUNA lockout: thresholds, divider and comparator currents, power-down current
 .include $ROOT/cells/touna_levelshift.spice
 .include $ROOT/cells/touna_bias.spice
 .include $ROOT/cells/touna_uvlo.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 * VIN held at 3.6 V in power-down, enabled at 20 us, to 2.8 V, down to 2.2 V and back up at 2 mV/us
 VIN vin 0 pwl(0 3.6 100u 3.6 120u 2.8 420u 2.2 450u 2.2 750u 2.8 760u 2.8)

@@ -52,6 +52,7 @@ XMDD DECIDE ENB GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 ; minimum: holds DECIDE
 * hysteresis switch drive
 XMLP LOCK PBIAS VIN VIN sg13_hv_pmos w=0.3u l=8u ng=1   ; about 0.1 uA pull-up, locked out by default
 XMLN LOCK DECIDE GND GND sg13_hv_nmos w=1u l=1u ng=1     ; beats the pull-up once DECIDE passes its threshold
+XCL LOCK GND cap_cmim w=6u l=6u                            ; about 55 fF: the hysteresis switch closes over a few hundred ns, which the solver follows at the trip
 XMLE LOCK EN VIN VIN sg13_hv_pmos w=0.3u l=0.45u ng=1    ; minimum: holds LOCK at VIN in power-down
 
 * current check on DVDD

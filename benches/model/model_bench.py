@@ -38,9 +38,14 @@ MODEL_ILOAD_A = 0.01
 
 # the wake benches' timing, in us, and the output band
 T_ENABLE_US = 5.0
-T_STOP_US = 300.0
-FINAL_FROM_US = 290.0
-FINAL_TO_US = 300.0
+T_STOP_US = 220.0
+FINAL_FROM_US = 210.0
+FINAL_TO_US = 220.0
+# The model bench reads only the wake-up and the final level, both settled long before READY at 265 us,
+# so its transistor run of the wake deck stops at T_STOP_US, which takes a quarter off the bench's longest run.
+# A wake-up that never comes still reads 215 us, above the wake row's 200 us.
+WAKE_STOP = [("tran 20n 300u", "tran 20n 220u"), ("from=290u to=300u", "from=210u to=220u"),
+             ("from=t_enable to=300u", "from=t_enable to=220u")]
 BAND = 0.02
 BAND_LOW_V = 1.176
 BAND_HIGH_V = 1.224
@@ -287,6 +292,11 @@ def write_deck(name, deck_path, load, netlist, header, netlist_path, folder, roo
         header = loaded
     # ngspice finds no file behind a path with a double slash
     deck = prepare_deck(source.read_text(), netlist, header, netlist_path, folder, root)
+    if name == WAKE_DECK[0]:
+        for long, short in WAKE_STOP:
+            if deck.count(long) != 1:
+                raise BenchError(f"{name}: '{long}' is not in {deck_path} once")
+            deck = deck.replace(long, short)
     # the loop bench's ESR
     deck = deck.replace("\n", f"\n.param esr={ESR_OHM}\n", 1)
     run = folder / f"{name}.sp"
