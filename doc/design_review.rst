@@ -62,9 +62,9 @@ Review of the plan
      - In the CI run the quiescent current is 114.9 uA at tt, with 10.4 uA in the bias cell.
    * - VIN rising at 1 V/ms with PD low: BIAS_OK comes at about 1.5 V, and READY follows at about 1.7 V, long before the 2.4 V that 10 mA needs at the slow corner.
      - serious
-     - Condition of use: PD must be 1 whenever VIN is below 2.7 V, including after a loss of VIN.
-     - The condition of use in the datasheet; listed as open (vin slow ramp), since nothing in the circuit checks VIN's level.
-     - The bias cell alone at the slow corner with VIN rising at 1 V/ms, a deck run by hand outside CI: BIAS_OK rises at VIN = 0.97 V, so the case holds.
+     - First a condition of use (PD high whenever VIN is below 2.7 V). Now the lockout, touna_uvlo, holds the sequencer in BIAS until VIN passes its rising threshold (last table).
+     - vin_ramp_ready, vin_ramp_pgood, vin_ramp_lockout and vin_ramp_final_level (project rows, whole circuit, every corner); lockout_ramp_both_high.
+     - In the CI run on commit 42fdec4 READY comes 121.2 us to 162.5 us after regulation with VIN rising at 1 V/ms at every corner (vin_ramp_ready), and the open item is closed.
    * - A short power-down at light load leaves VOUT near 1.185 V; on restart EAO must slew down from VIN through Cc, and READY one cycle after HANDOVER can precede regulation.
      - serious
      - READY rises 100 cycles after HANDOVER.
@@ -74,7 +74,7 @@ Review of the plan
      - minor
      - Benches kept short; planted faults aimed at short benches.
      - CI's own time.
-     - 23.4 minutes on 8 cores and 137 CPU-minutes in the CI run, with the drawn amplifier, 30 mismatch samples of the ramp and error rows at every corner and seven planted faults; the whole-circuit transients dominate it.
+     - 23.4 minutes on 8 cores and 137 CPU-minutes in the CI run, with the drawn amplifier, 30 mismatch samples of the ramp and error rows at every corner and seven planted faults; the whole-circuit transients dominate it. With the lockout, the reference check and power-good, the CI run on commit 42fdec4 took 36.6 minutes and 15464 CPU-seconds, over the 30 minutes; three attempts are in Design failures, "CI over its 30 minutes", and the item stands in signoff/pending.
 
 Review of the first cut
 -----------------------
@@ -243,3 +243,33 @@ This table holds the faults found in the design with the ramp's mismatch, the ga
      - cells/touna_softstart_body.spice holds the body, the leaf that will be drawn and the one the configuration lists; cells/touna_softstart.spice holds the wrapper, a level above it.
      - Every regulator bench; their logs.
      - No run log of the CI run warns of a redefined subcircuit; each regulator deck holds the wrapper and takes touna_softstart_body from the listed cells.
+
+Review of the modes beyond the specification
+--------------------------------------------
+
+The plan for the lockout, the reference check and power-good was reviewed before design by working cases through it on touna_core and the blocks as they stood. Figures named as the CI run's come from the CI run on commit 42fdec4, which the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 24 20 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - Lockout and power-good both follow VREF: in ON the power-good tap is 1.075 VREF and reads good at any VREF, and the lockout's rising threshold falls from 2.55 V to 1.27 V at VREF = 0.3 V. On touna_core at tt with the enables static in ON and 10 mA, VREF stepping from 0 to 0.6 V through 10 kOhm drew 359 mA from VIN.
+     - serious
+     - BIAS_OK also needs VREF above the reference check in touna_bias: a thin-oxide NMOS that must carry half a bias unit, a threshold not derived from VREF. Losing it is losing BIAS_OK, so the sequence restarts with its soft start.
+     - reference_check_threshold and reference_check_lost (project rows, 30 samples at each corner's own temperature), reference_check_temperature (-40 C and 125 C at every corner), reference_check_absent and its planted fault; the whole-circuit run with VREF 300 us late at tt (late_vref_ready, late_vref_inrush, late_vref_final_level, late_vref_ready_after_regulation); the sequencer bench's late and lost VREF cases.
+     - In the CI run the reference check passes at VREF = 0.363 V to 0.465 V over the three corners with 30 samples and at -40 C and 125 C without them, and BIAS_OK stays low with VREF at 0 V. With VREF 300 us late at tt, READY stays low until VREF is in, the input current peaks at 21.7 mA against the 359 mA of the case, the output ends at 1.1992 V, and READY follows regulation by 143.6 us. The planted fault reference_check_on_supply is caught on reference_check_absent.
+   * - The lockout's PMOS pair has tail current only above about 1.28 V of VIN at ss, -40 C, while the bias check reads true from about 1.0 V; a UV_OK left undefined between them raises READY at about 1.28 V with VIN rising at 1 V/ms and PD low.
+     - serious
+     - UV_OK is a current comparison: the decision node rises only when the VREF side carries more than the tap side's mirrored current plus a fixed bias sink, and the DVDD output needs a bias unit through a switch on that decision, so a starved comparator or bias reads as lockout. The sequencer leaves BIAS only with BIAS_OK and UV_OK.
+     - lockout_ramp_both_high (project row: bias, lockout and shifter, VIN from 0 V at 1 V/ms, -40 C and 125 C, every corner) and its planted fault; vin_ramp_ready, vin_ramp_pgood, vin_ramp_lockout and vin_ramp_final_level (whole circuit, VIN at 1 V/ms through the thresholds, every corner); lockout_rising_threshold (30 samples).
+     - In the CI run BIAS_OK and UV_OK are first both high at VIN = 2.565 V to 2.589 V at the block level, at or above the lockout's rising threshold in every run; the planted fault uvlo_comparator_tap, caught in the CI run, brings it to 2.28 V to 2.30 V (lockout_ramp on a patched copy at every corner and both temperatures). In the whole circuit, with VIN rising at 1 V/ms from 2.2 V, RAMP_EN rises at VIN = 2.575 V to 2.599 V, and READY comes 121.2 us to 162.5 us after the output is within 2%.
+   * - A lockout trip that sends the sequencer back to BIAS empties C_ss and holds the pass device off before a full ramp: replayed on touna_core at tt, at 10 mA VOUT fell to 0.668 V and stayed outside 2% for 117 us, although the loop holds 10 mA within 2% down to 1.865 V at slow.
+     - serious
+     - UV_OK is its own sequencer input: it gates leaving BIAS, and in RAMP and ON drops READY and PGOOD and nothing else; only BIAS_OK restarts. The falling threshold sits 218 mV to 233 mV below the rising one (CI run), far above the input where VOUT leaves 2% at 10 mA.
+     - lockout_fall_margin, lockout_core_hysteresis and lockout_core_rising (touna_core DC sweeps of VIN, -40 C and 125 C, every corner); brownout_ready, brownout_pgood, brownout_no_restart, brownout_output_low and brownout_final_level (whole circuit, every corner); the sequencer bench's brown-out cases and the planted fault sequencer_lockout_restarts.
+     - In the CI run the falling threshold is 2.327 V to 2.384 V (block bench, 30 samples at each corner and both temperatures without them), at least 480 mV above the input at which VOUT leaves 2% at 10 mA (1.865 V at most, slow, -40 C). In the brown-out to 2.2 V, READY and PGOOD fall and return at every corner, RAMP_EN and HANDOVER hold, and the output stays at 1.1988 V or above. The sequencer bench's brown-out cases pass; the planted fault sequencer_lockout_restarts is caught in the CI run, and fails 33 of the bench's 1469 checks at tt on a patched copy.

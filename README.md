@@ -29,63 +29,80 @@ The real-number model (model/touna.sv, model/touna_analog.sv) wraps the sequence
 
 ## Results
 
-The figures are from the CI run on commit b9689b8 (`make test`, which runs `signoff run` on signoff/touna.toml and signoff/touna_ota.toml) in a fresh clone. The regulator's benches simulate the amplifier's extracted layout (capacitance only) and the schematics of the other blocks. The amplifier's own rows are on its extracted layout alone. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives), at the supply of the corner unless the row gives one. (project) marks the project's own rows.
+The figures are from the CI run on commit 42fdec4 (`make test`, which runs `signoff run` on signoff/touna.toml and signoff/touna_ota.toml) in a fresh clone. The regulator's benches simulate the amplifier's extracted layout (capacitance only) and the schematics of the other blocks. The amplifier's own rows are on its extracted layout alone. The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives), at the supply of the corner unless the row gives one. (project) marks the project's own rows.
 
 | figure | tt | slow | fast | limit | row |
 |---|---|---|---|---|---|
 | VOUT after wake-up, 100 uA | 1.1992 V | 1.1995 V | 1.1997 V | 1.176 V to 1.224 V | function, function_typical |
-| wake-up to within 2% and within 1.176 V to 1.224 V, 10 mA, 2.7 V | 118.3 us | 140.3 us | 99.0 us | at most 200 us | wake |
+| wake-up to within 2% and within 1.176 V to 1.224 V, 10 mA, 2.7 V | 118.3 us | 141.4 us | 99.0 us | at most 200 us | wake |
 | VOUT at the end of that run | 1.1997 V | 1.1994 V | 1.2004 V | 1.176 V to 1.224 V | wake_final_level (project) |
 | READY after the output is within 2%, 100 uA | 143.7 us | 121.3 us | 163.0 us | at least 0 | ready_after_regulation |
-| peak input current at wake-up, 10 mA, 2.7 V | 21.7 mA | 19.6 mA | 29.3 mA | at most 30 mA | inrush (stretch) |
+| PGOOD after the output is within 2%, and ahead of READY, 100 uA | 43.7 us, 100 us | 21.3 us, 100 us | 63.0 us, 100 us | at least 0, at least 0 | pgood_after_regulation, pgood_before_ready (project) |
+| peak input current at wake-up, 10 mA, 2.7 V | 21.7 mA | 19.6 mA | 29.1 mA | at most 30 mA | inrush (stretch) |
 | soft-start ramp, 0 to 98% of VREF, 30 samples at -40 C and at 125 C | 105.4 to 106.5 us | 127.5 to 128.6 us | 85.8 to 86.9 us | 85 us to 130 us | ramp_time (project) |
 | current drawn from VREF during the ramp, same samples | at most 0.023 uA | at most 0.017 uA | at most 0.027 uA | at most 0.5 uA | ramp_reference_current (project) |
-| HANDOVER resistance, -40 C and 125 C, worst sample | 68, 127 Ohm | 92, 184 Ohm | 59, 107 Ohm | at most 1 kOhm | handover_resistance (project) |
+| HANDOVER resistance, -40 C and 125 C, worst sample | 127 Ohm | 184 Ohm | 107 Ohm | at most 1 kOhm | handover_resistance (project) |
 | lowest soft-start gate, -40 C to 125 C | -5.8 mV | -5.4 mV | -6.5 mV | at least -10 mV | softstart_gate_low (project) |
 | lowest enable line at its own edge, -40 C to 125 C | -8.2 mV | -6.8 mV | -9.3 mV | at least -10 mV | enable_outputs_low (project) |
 | soft-start loop phase margin, worst of -40 C and 125 C | 63.4 deg | 68.1 deg | 57.5 deg | at least 45 deg | softstart_pm (project) |
-| VOUT step at HANDOVER, 10 mA, 2.7 V | -0.08 mV | +0.38 mV | -0.06 mV | | |
+| VOUT step at HANDOVER, 10 mA, 2.7 V | -0.08 mV | +0.37 mV | -0.06 mV | | |
 | output noise, 10 Hz to 100 kHz, 10 mA | 18.8 uVrms | 16.9 uVrms | 21.3 uVrms | at most 40 uVrms | noise |
 | its shares: amplifier, VREF's source, divider | 15.5, 7.7, 7.3 uVrms | 14.0, 6.7, 6.7 uVrms | 17.5, 9.0, 8.0 uVrms | sum within 3% of the total | noise_share_sum (project) |
-| output spot noise at 10 kHz, 10 mA | 57.1 nV/rtHz | 51.7 nV/rtHz | 64.1 nV/rtHz | at most 100 nV/rtHz | spot_noise (stretch) |
+| output spot noise at 10 kHz, 10 mA | 57.1 nV/rtHz | 51.7 nV/rtHz | 64.2 nV/rtHz | at most 100 nV/rtHz | spot_noise (stretch) |
 | PSRR at 1 kHz, 10 mA, 2.7 V | 62.5 dB | 62.0 dB | 62.7 dB | at least 50 dB | psrr |
-| output error, 3 sigma of 30 mismatch samples, over line and load | -0.61% to +0.54% | -0.62% to +0.51% | -0.55% to +0.61% | within 2% | error_low, error_high |
-| phase margin, least over 100 uA to 10 mA and both ESR values | 78.1 deg | 82.8 deg | 70.0 deg | at least 45 deg | phase_margin |
-| gain margin, same | 16.9 dB | 16.5 dB | 17.5 dB | at least 10 dB | gain_margin (project) |
-| crossover at 100 uA and at 10 mA, ESR 10 mOhm | 20.1 kHz, 713 kHz | 22.6 kHz, 743 kHz | 16.0 kHz, 643 kHz | | |
-| EAO above 0.8 V, least over line, load and mismatch | | 56 mV | | at least 0 | dcerr_eao_low_margin (project) |
-| EAO below VIN - 0.9 V, least over line, load and mismatch | | | 54 mV | at least 0 | dcerr_eao_high_margin (project) |
-| quiescent current, 100 uA load | 114.9 uA | | | at most 150 uA | quiescent |
+| output error, 3 sigma of 30 mismatch samples, over line and load | -0.58% to +0.60% | -0.60% to +0.57% | -0.52% to +0.67% | within 2% | error_low, error_high |
+| phase margin, least over 100 uA to 10 mA and both ESR values | 78.1 deg | 82.5 deg | 70.0 deg | at least 45 deg | phase_margin |
+| gain margin, same | 17.0 dB | 16.6 dB | 17.6 dB | at least 10 dB | gain_margin (project) |
+| crossover at 100 uA and at 10 mA, ESR 10 mOhm | 20.1 kHz, 715 kHz | 22.5 kHz, 744 kHz | 16.0 kHz, 646 kHz | | |
+| EAO above 0.8 V, least over line, load and mismatch | | 57 mV | | at least 0 | dcerr_eao_low_margin (project) |
+| EAO below VIN - 0.9 V, least over line, load and mismatch | | | 50 mV | at least 0 | dcerr_eao_high_margin (project) |
+| quiescent current, 100 uA load | 118.0 uA | | | at most 150 uA | quiescent |
 | power-down input current, output emptied | | | 0.39 uA | at most 2 uA | power_down |
 | VOUT while that current is read | | | 3.8 uV | at most 10 mV | power_down_discharged (project) |
 | bias start-up to 95% | 0.065 us | 0.073 us | 0.082 us | at most 10 us | bias_startup_time |
+| reference check, VREF at which BIAS_OK rises, 30 samples | 0.391 to 0.417 V | 0.441 to 0.465 V | 0.364 to 0.394 V | 0.3 V to 0.5 V | reference_check_threshold, reference_check_lost (project) |
+| the same without mismatch, -40 C and 125 C | 0.406, 0.413 V | 0.452, 0.451 V | 0.363, 0.378 V | 0.3 V to 0.5 V | reference_check_temperature (project) |
+| lockout rising threshold, 30 samples | 2.559 to 2.595 V | 2.552 to 2.587 V | 2.574 to 2.610 V | 2.45 V to 2.65 V | lockout_rising_threshold (project) |
+| the same without mismatch, -40 C and 125 C | 2.567, 2.590 V | 2.567, 2.590 V | 2.566, 2.590 V | 2.45 V to 2.65 V | lockout_rising_temperature (project) |
+| lockout hysteresis, 30 samples | 222 to 231 mV | 224 to 233 mV | 218 to 228 mV | at least 100 mV | lockout_hysteresis, lockout_hysteresis_temperature (project) |
+| lockout falling threshold, printed by the same runs | 2.336 to 2.366 V | 2.327 to 2.365 V | 2.342 to 2.384 V | | |
+| falling threshold above the input where VOUT leaves 2% at 10 mA, touna_core, -40 C and 125 C | 605, 775 mV | 480, 660 mV | 725, 885 mV | at least 50 mV | lockout_fall_margin (project) |
+| input where VOUT leaves 2% at 10 mA, -40 C and 125 C | 1.740, 1.595 V | 1.865, 1.705 V | 1.620, 1.485 V | | |
+| BIAS_OK and UV_OK first both high, VIN from 0 V at 1 V/ms, -40 C and 125 C | 2.565, 2.589 V | 2.565, 2.589 V | 2.565, 2.589 V | at least 2.45 V | lockout_ramp_both_high (project) |
+| lockout divider and comparator currents, -40 C and 125 C, worst | 0.51, 1.16 uA | 0.41, 0.95 uA | 0.68, 1.43 uA | at most 1 uA, at most 2.5 uA | lockout_divider_current, lockout_comparator_current (project) |
+| power-good falling threshold, % of 1.2 V, 30 samples | 92.07 to 93.11% | 92.15 to 93.16% | 91.97 to 93.03% | 90% to 95% | pgood_falling_threshold, pgood_falling_temperature (project) |
+| power-good hysteresis, % of 1.2 V, 30 samples | 1.68 to 1.97% | 1.33 to 1.61% | 2.26 to 2.56% | 1% to 3% | pgood_hysteresis, pgood_hysteresis_temperature (project) |
+| PGOOD pin low after VOUT falls below the threshold, -40 C and 125 C | 2.07 us | 2.07 us | 2.07 us | at most 5 us | pgood_pin_delay (project) |
+| power-good comparator current, worst | 1.18 uA | 0.97 uA | 1.44 uA | at most 2.5 uA | pgood_comparator_current (project) |
+| power-good output over DVDD, lowest through the load step, -40 C and 125 C | 1.000 | 1.000 | 0.9997 | at least 0.9 | pgood_load_step (project) |
+| VIN rising at 1 V/ms from 2.2 V, PD low, 10 mA: READY after regulation, VIN at RAMP_EN | 143.2 us, 2.583 V | 121.2 us, 2.575 V | 162.5 us, 2.599 V | at least 0, at least 2.45 V | vin_ramp_ready, vin_ramp_lockout (project) |
+| brown-out to 2.2 V in ON, 10 mA: lowest VOUT; READY and PGOOD fall and return, no restart | 1.1988 V | 1.1992 V | 1.1991 V | at least 1.176 V | brownout_output_low, brownout_ready, brownout_pgood, brownout_no_restart (project) |
 | READY after the output is within 2%, restart after 100 us of power-down, 100 uA | 127.0 us | 95.7 us | 154.6 us | at least 0 | ready_after_restart (project) |
-| VIN 300 us after DVDD: READY after regulation, peak input current, 10 mA | 144.0 us, 21.7 mA | | | at least 0, at most 30 mA | late_vin_ready, late_vin_inrush (project) |
+| VIN 300 us after DVDD: READY after regulation, peak input current, 10 mA | 143.6 us, 21.7 mA | | | at least 0, at most 30 mA | late_vin_ready, late_vin_inrush (project) |
+| VREF 300 us late: READY before VREF, peak input current, READY after regulation, 10 mA | 0.0 V, 21.7 mA, 143.6 us | | | at most 0.1 V, at most 30 mA, at least 0 | late_vref_ready, late_vref_inrush, late_vref_ready_after_regulation (project) |
 | amplifier gain, EAO at 0.8 V, worst of -40 C, 27 C and 125 C | 98.4 dB | 102.3 dB | 94.7 dB | at least 80 dB | ota_gain_low (project) |
 | amplifier gain, EAO at VIN - 0.9 V, same | 100.3 dB | 110.1 dB | 91.4 dB | at least 80 dB | ota_gain_high (project) |
 | amplifier white input noise, same | 12.3 nV/rtHz | 13.5 nV/rtHz | 11.4 nV/rtHz | at most 15 nV/rtHz | ota_noise_white (project) |
 | amplifier input noise at 1 kHz, same | 84.6 nV/rtHz | 87.3 nV/rtHz | 82.0 nV/rtHz | at most 100 nV/rtHz | ota_noise_1k (project) |
 | amplifier area, drawn | 8187 um² | | | | |
 | real-number model's wake-up, 10 mA, 2.7 V, parameters from the model bench's block runs | 118.1 us | 139.9 us | 98.9 us | at most 200 us | model_wake |
-| model's wake-up against the transistors', same point | -0.21% | -0.33% | -0.12% | within 10% | model_wake_agreement |
+| model's wake-up against the transistors', same point | -0.21% | -1.04% | -0.12% | within 10% | model_wake_agreement |
 | model's VOUT at the end of that run | 1.1997 V | 1.1994 V | 1.2004 V | 1.176 V to 1.224 V | model_final_level (project) |
 | model's ramp, 0 to 98% of VREF | 106.6 us | 128.3 us | 87.4 us | 85 us to 130 us | model_ramp_time (project) |
-| sequencer bench around the model, failed checks of 719, parameters from the corner's block runs | 0 | 0 | 0 | 0 | logic_bench (tt), logic_bench_corners (project) |
+| sequencer bench around the model, failed checks of 1469, parameters from the corner's block runs | 0 | 0 | 0 | 0 | logic_bench (tt), logic_bench_corners (project) |
 | reset test in Icarus, unknown outputs | 0 | | | 0 | logic_reset |
-| sequencer's edges off their cycle in d_cosim | 0 | | | 0 | sequence_checks (project) |
-| sequencer's worst setup slack, cells' slow and fast corners, 5% derate | 8.80 ns | | | at least 0 | flow_setup |
-| sequencer's worst hold slack, same | 0.123 ns | | | at least 0 | flow_hold |
+| sequencer's edges and levels off their cycle in d_cosim, of 38 checks | 0 | | | 0 | sequence_checks (project) |
+| sequencer's worst setup slack, cells' slow and fast corners, 5% derate | 8.53 ns | | | at least 0 | flow_setup |
+| sequencer's worst hold slack, same | 0.118 ns | | | at least 0 | flow_hold |
 | sequencer's routing violations | 0 | | | 0 | flow_violations |
 
-At fast the peak input current comes 0.15 us after HANDOVER, where the level shifters' faster edge lifts SS by about 3.5 mV, 0.7 mA under its limit (design failures note, "HANDOVER's faster edge lifts SS"). The EAO window rows give the corner where each margin is least; at the other corners it is larger. The flow times the standard cells' own corners, and the reset test and sequence_checks have no analog corner. Every other built row of both configurations is met at all three corners. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). Every bench that solves the whole regulator sets 10 TOhm shunts from each node to ground, without which its operating point failed on some corners (design failures note). The CI run on commit b9689b8 took 23.4 minutes on 8 cores and 137 CPU-minutes (8140 s user, 70 s system; `/usr/bin/time -v` around `.ci/run` in a fresh clone with an empty HOME), building the sequencer library and the amplifier's GDS first: the regulator's rows took 15.5 minutes, its planted faults 7.4, and the amplifier's configuration under a minute.
+At fast the peak input current comes 0.15 us after HANDOVER, where the level shifters' faster edge lifts SS by about 3.5 mV, 0.9 mA under its limit (design failures note, "HANDOVER's faster edge lifts SS"). The EAO window rows give the corner where each margin is least; at the other corners it is larger. The flow times the standard cells' own corners, and the reset test and sequence_checks have no analog corner. Every other built row of both configurations is met at all three corners. The model's figures come from the model bench: block simulations at the corner set its parameters, Icarus runs it, and the same bench runs the transistors' wake-up beside it (datasheet, part "Using the model"). Every bench that solves the whole regulator sets 10 TOhm shunts from each node to ground, without which its operating point failed on some corners (design failures note). The CI run on commit 42fdec4 took 36.6 minutes on 8 cores and 260 CPU-minutes (15464 s user; `/usr/bin/time -v` around `.ci/run` in a fresh clone with an empty HOME), building the sequencer library and the amplifier's GDS first: the regulator's rows took 27.2 minutes, its planted faults 8.8, and the amplifier's configuration under a minute. That is over the 30 minutes that CI aims at, and stands in signoff/pending (below).
 
-Two items are open in signoff/pending:
-- Circuit fault one, which must move the model's wake-up past its row. HANDOVER comes at a count and bounds the wake-up near 166 us, so the doubled C_ss moves the model's wake-up only to 162 us to 170 us (CI run). It stays planted as a listed miss on model_wake; the same patch is caught on the transistors' ramp row, on the model's ramp row and by the sequencer's bench. The planted BIAS_OK fault is caught on model_wake.
-- VIN rising slowly with PD low, for which the condition of use in the datasheet stands in.
+Two items are open in signoff/pending. The first is CI's time: the rows' whole-circuit transients (wake-up, restart, late VIN and VREF, the slow VIN ramp and the brown-out, at their corners) need about 7000 CPU-seconds and the soft-start's 186 mismatch runs about 2900, which alone fill 8 cores for about 22 minutes; the block benches were cut to sweeps near their thresholds, the new blocks' mismatch runs to each corner's own temperature, and the model bench's transistor wake-up to 220 us, and a coarser time step took only 7% off a wake-up run (design failures note, "CI over its 30 minutes"). The second is circuit fault one, which must move the model's wake-up past its row. HANDOVER comes at a count and bounds the wake-up near 166 us, so the doubled C_ss moves the model's wake-up only to 169.5 us at tt, 168.3 us at slow and 162.1 us at fast (CI run). It stays planted as a listed miss on model_wake; the same patch is caught on the transistors' ramp row, on the model's ramp row and by the sequencer's bench. The planted BIAS_OK fault is caught on model_wake. The slow VIN ramp with PD low, open until now, is closed by the lockout (rows vin_ramp_*).
 
 ### Accuracy
 
-The output error is judged by the error rows, whose 30 mismatch samples at each corner sweep the whole input range and load range. `make mismatch` runs the same bench with 200 samples at each corner (note "Mismatch and the output error"), and the terms below come from it where they can.
+The output error is judged by the error rows, whose 30 mismatch samples at each corner sweep the whole input range and load range. `make mismatch` runs the same bench with 200 samples at each corner (note "Mismatch and the output error"), and the terms below come from it where they can. That long run is from commit b9689b8, before the divider was split for the power-good tap, and was not run again; the split keeps each resistor's length, width and heads, and the divider's ratio sigma in 30 samples at tt moved from 0.127% to 0.124% across it (error bench, 30 samples at tt, before and after the split).
 
 | term | budget | this design | from |
 |---|---|---|---|
@@ -93,7 +110,7 @@ The output error is judged by the error rows, whose 30 mismatch samples at each 
 | amplifier random offset, 3 sigma | 0.7% | 0.37% to 0.41% (2.2 mV to 2.5 mV at the input, sigma 0.74 mV to 0.83 mV) | `make mismatch`, 200 samples at tt, slow and fast, extracted |
 | divider R1/R2 mismatch, 3 sigma | 0.3% | 0.37% (sigma 0.123% on VOUT) | `make mismatch`, same run, schematic |
 | line 2.7 V to 3.6 V and load 100 uA to 10 mA | 0.3% | inside the total below | error bench |
-| total, 3 sigma about the mean | 2% | -0.69% to +0.61% over the three corners (200 samples); -0.62% to +0.61% (30 samples) | `make mismatch`; error rows, CI run |
+| total, 3 sigma about the mean | 2% | -0.69% to +0.61% over the three corners (200 samples, commit b9689b8); -0.60% to +0.67% (30 samples) | `make mismatch`; error rows, CI run |
 
 The divider's mismatch is a little above its share, and the total keeps a wide margin, so the divider keeps its 114 um² a resistor.
 

@@ -340,3 +340,16 @@ Each entry is a failure we met while building the regulator, with its cause and 
 - Seen: in the power-good block bench, a BIAS_EN fall stopped ngspice with "timestep too small" at the shifter's latch node in 1 of 8 samples at ss, -40 C with a 3 ns pin edge, and in 6 of 30 with a 1 us edge; a 2 ns maximum step did not help.
 - Cause: not found. The stall is in the shifter's latch as it flips, in mismatch samples only.
 - Fix: none in the shifter. The bench takes its power-down figures in its first 2 us, before BIAS_EN rises. No bench of the configuration powers down with mismatch; one that does will meet the stall.
+
+## Lockout and reference check benches stopped at their trips when shortened
+- Seen: the first CI run with the new blocks, on commit 34c9c30, lost 9 of the lockout bench's 180 mismatch runs and 1 of the reference check bench's to "timestep too small ... trouble with node vref", all at -40 C and each at a trip, after both benches had been made to sweep twice as fast. The lockout bench's earlier form had lost none of 180; a DC sweep in its place hopped between the two stable states at some points (2.44 V on a falling sweep at tt, -40 C), so it could not stand in.
+- Cause: the lockout's trip is regenerative through its hysteresis switch, whose gate node LOCK held only a few femtofarads, and the solver failed to follow the edge on some samples; which samples failed moved with any change of tolerance or step, so the edge itself was the trouble. The reference check's trip has no hysteresis, and its failure at the faster sweep did not recur at the original 10 mV/us.
+- Fix: 55 fF of cap_cmim on LOCK, so that the hysteresis switch closes over a few hundred nanoseconds, and trtol=1 in the lockout bench; the reference check bench went back to 10 mV/us. `signoff sim signoff/touna.toml uvlo --corner tt,slow,fast --samples 30` then finished all 186 runs (rising threshold 2.552 V to 2.611 V), and the reference check bench all 186 at 10 mV/us.
+
+## CI over its 30 minutes
+- Seen: with the lockout, the reference check and power-good, `.ci/run` in a fresh clone took 41.9 minutes on commit 34c9c30 (rows 27.6 min, faults 14.1 min, 16412 CPU-s), against 23.4 minutes before them.
+- Cause: four whole-circuit transients were added (the slow VIN ramp and the brown-out at every corner, late VREF at tt), each run of the whole circuit carries the two new comparators and the 35-unit divider, the new blocks' mismatch runs came to 558, and the model bench, which three planted faults rerun at every corner, runs the transistors' wake-up.
+- Attempt 1, commit 34c9c30: the reference check, lockout and power-good benches sweep only near their thresholds, from 40 s, 10 s and 6 s a run to 6 s, 3 s and 2 s. 41.9 minutes.
+- Attempt 2, commit 42fdec4: the new blocks' 30-sample rows run at each corner's own temperature, with rows at -40 C and 125 C without mismatch beside them; the model bench stops its transistor wake-up at 220 us; the whole-circuit rows come first among the project's, so that those runs start early. 36.6 minutes (rows 27.2 min, faults 8.8 min, 15464 CPU-s).
+- Attempt 3, not kept: a 50 ns maximum step in place of 20 ns on the wake bench took 7% off its runs at tt and fast (436 s to 406 s of CPU) with the figures within 0.03 us; DC sweeps in place of the lockout bench's slow ramps hopped between the two stable states, so they could not stand in.
+- Left: the rows' whole-circuit runs need about 7000 CPU-s and the soft-start's 186 mismatch runs about 2900, which fill 8 cores for about 22 minutes before the planted faults. The item stands in signoff/pending.
