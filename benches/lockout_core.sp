@@ -38,7 +38,9 @@ let half = logic/2
 dc VIN 2.8 1.3 -5m
 let vout_top = v(vout)[20]
 let low = 0.98*vout_top
-let vin_fall_v = vecmax(v(vin)*(v(uv_ok) lt half))
+* The DC solver can hop between the lockout's two states at a point and back, so each threshold is the
+* step past the last point of the state that the sweep leaves, not its first point of the other.
+let vin_fall_v = vecmin(v(vin)*(v(uv_ok) gt half) + 10*(v(uv_ok) le half)) - 5m
 let vin_leave_v = vecmax(v(vin)*(v(vout) lt low))
 let uv_low_end_v = v(uv_ok)[length(v(uv_ok))-1]
 * the next sweep starts a new plot, so the figures carry over as strings
@@ -49,7 +51,7 @@ set low_end = "$&uv_low_end_v"
 
 * VIN up from 1.3 V: the rising threshold
 dc VIN 1.3 2.8 5m
-let vin_rise_v = vecmin(v(vin)*(v(uv_ok) gt half) + 10*(v(uv_ok) le half))
+let vin_rise_v = vecmax(v(vin)*(v(uv_ok) lt half)) + 5m
 let vin_fall_v = $fall
 let vin_leave_v = $leave
 let vout_top = $top
